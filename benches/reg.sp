@@ -1,0 +1,11 @@
+reg: vout error against load
+.include spice/bias.sp
+.include spice/ota.sp
+.include spice/vco.sp
+.include spice/driver.sp
+.include spice/tile.sp
+.include spice/labile_tile.sp
+.include benches/fixture.sp
+.param load_ua=10
+.include benches/steady.sp
+.end

@@ -1,0 +1,27 @@
+stability: period-averaged vout after a +10 mv reference step
+.include spice/bias.sp
+.include spice/ota.sp
+.include spice/vco.sp
+.include spice/driver.sp
+.include spice/tile.sp
+.include spice/labile_tile.sp
+.include benches/fixture.sp
+.param t_step={60 / frequency_estimate} tstop={t_step + 60 / frequency_estimate} tmax={0.02 / frequency_estimate}
+
+v_supply supply 0 {vdd}
+v_ref ref_source 0 pwl(0 {setpoint} {t_step} {setpoint} {t_step + 100n} {setpoint + 0.01})
+v_en en_control 0 pwl(0 0 10n 0 11n 1)
+v_load load_control 0 {load_ua}
+
+.include benches/settled.sp
+
+.tran 1n {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
+run
+wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
+.endc
+.end

@@ -1,0 +1,29 @@
+step: 10 to 100 uA load step with a 1 us edge
+.include spice/bias.sp
+.include spice/ota.sp
+.include spice/vco.sp
+.include spice/driver.sp
+.include spice/tile.sp
+.include spice/labile_tile.sp
+.include benches/fixture.sp
+.param load_ua=10
+.param f_light={10 * f_per_ua} f_heavy={100 * f_per_ua}
+.param t_step={60 / f_light} tstop={t_step + 20u} tmax={0.02 / f_heavy}
+
+v_supply supply 0 {vdd}
+v_ref ref_source 0 {setpoint}
+v_en en_control 0 pwl(0 0 10n 0 11n 1)
+v_load load_control 0 pwl(0 10 {t_step} 10 {t_step + 1u} 100)
+
+.include benches/settled.sp
+
+.tran 1n {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(load_control)
+run
+wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(load_control)
+.endc
+.end

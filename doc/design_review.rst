@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work began, and a
+second review of the plan followed. Each entry below is a failing case that
+was worked through on the plan, its severity, the fix that the circuit
+carries, and the run that covers it. Status gives what the runs of the
+first-cut circuit showed; the figures themselves are in the README and in
+``signoff/pending``.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 10 to 100 uA load step with a 1 us edge in the low range. The
+       weak-inversion OTA saturates after about 2 n U_T of error, so with a
+       proportional gain of 0.63 vctrl moves at most 50 mV and the
+       frequency rises only about 3.5 times. An averaged, sampled model
+       drooped 150 to 250 mV.
+     - high
+     - Proportional gain gm R_z raised to about 1.2, with the zero still
+       following f_sw. A gain of 1.5 overshot 32 % at 1 uA and a separate
+       droop path limit-cycled, so neither was taken.
+     - ``step`` (step_droop, step_recovery), ``stability`` at 1 and
+       100 uA, both ranges, every corner
+   * - 2
+     - A fixed 0.2 uA OTA tail either grows with f_sw and costs about
+       10 uA at 50 uA load, or leaves the zero above f_sw at 1 uA, where the
+       loop oscillates.
+     - high
+     - The tail is itrack alone (about 0.2 pA for each hertz) plus a
+       floor of a few nA. The zero resistor is a MOS biased from a copy of
+       the same current, so gm R_z stays constant and the zero follows
+       f_sw.
+     - ``stability`` at 1 uA, ``efficiency``, ``quiescent``
+   * - 3
+     - A weak-inversion starving device wide enough for 20 MHz at the slow
+       corner leaks enough at ff and 85 C that the VCO cannot run below
+       60 kHz, so VOUT sits 74 to 119 mV high at 1 uA.
+     - medium
+     - A narrow PMOS starving device from vctl, in strong inversion at the
+       top of the range. Its floor with vctrl at the rail is below 15 kHz
+       at the fast corner.
+     - ``reg`` at 1 uA, fast; ``stability`` at 100 uA, high range, slow
+   * - 4
+     - High range, slow corner, 100 uA. Module A's bottom plate never
+       reaches vss, so its bootstrap holds only about 0.68 V, its level
+       shifter outlasts the dead time and S2A overlaps S3A.
+     - medium
+     - Module A's floating domain works in the low range only. In the
+       high range S2A and S3A conduct through PMOS halves, and module B
+       carries matching halves held off.
+     - ``reg`` and ``ripple`` at 100 uA, high range, slow;
+       function_corners
+   * - 5
+     - Low range, phi1, cb_a at 0.50 V and boot_a at 1.70 V. A cascoded
+       pull-down takes a latch node of the floating shifter to vss, so the
+       PMOS gated by it sees 1.70 to 1.96 V, above the 1.65 V the devices
+       allow.
+     - high
+     - The floating latch is a full cross-coupled inverter pair inside
+       the domain, so each low node is clamped to cb_x, and the pull-downs
+       are cascoded and current-limited.
+     - ``stress`` (the project's own row), both ranges, fast corner
+   * - 6
+     - CI time. About 90 converter transients, started from power-up,
+       need 3.5 to 5 minutes each at 20 MHz, against 240 core-minutes.
+     - medium
+     - Benches start near the settled state (.ic on vout, the plates, the
+       boot nodes and vctrl) and simulate only the periods they measure.
+     - CPU time of each bench and wall time of CI, in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - Enable into an empty output at the fast corner, low range. If S1A
+       closes before the level-shifted S2A edge, the empty C_A lifts cb_a
+       and boot_a rises above 2 V on the gates of S2A and S3B, whose
+       sources sit at VOUT near 0 V. A bench that starts settled reports
+       only about 1.26 V.
+     - high
+     - The driver delays every plain turn-on edge behind the level
+       shifter, so S2x closes no later than S1x. The stress bench ramps the
+       supply with en low and enables into an empty converter.
+     - ``stress``, both ranges, fast corner
+   * - 8
+     - Benches that start at the answer and measure at once under-report
+       the error. At 1 uA the proportional path moves VOUT only 3.6/4.6 of
+       a 30 mV offset at first, and the integral takes several 35 us
+       periods. At no load a half period exceeds 33 us, and the current
+       drawn from C_OUT in the window is missed.
+     - medium
+     - Every converter figure is taken over whole clock periods at the end
+       of the run, and the measurement refuses the run unless successive
+       period averages of VOUT agree within 1 mV and vctrl has moved less
+       than 1 mV across the window. The quiescent current is averaged over
+       whole clock periods that start and end at the same VOUT within 1 mV.
+     - ``scripts/post.tcl`` and its tests; ``reg``, ``quiescent``
+   * - 9
+     - The clamped level shifter draws static current from VOUT. With a
+       pull-down held on while the latch clamps its node to cb_x, current
+       flows from VOUT through S2x, the latch NMOS and the pull-down for
+       the whole half period, about 3 uA at the input at no load.
+     - high
+     - The pull-downs are driven by short pulses at the phase edges, made
+       on the vss side. Each latch gets a defined off state while en is
+       low, and module A's latch is pulsed off at every edge in the high
+       range.
+     - ``quiescent``, both ranges

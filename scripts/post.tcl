@@ -1,0 +1,269 @@
+#!/usr/bin/env tclsh
+# usage: tclsh scripts/post.tcl BENCH ?WAVEFILE?
+# reads the bench's wrdata file (default $SIGNOFF_DIR/wave.txt) and prints its figures
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval post {
+    variable window_periods 8
+    variable settle_volts 1e-3
+}
+
+proc post::signals {data names} {
+    set result [list [wave::column $data time]]
+    foreach name $names {
+        lappend result [wave::column $data $name]
+    }
+    return $result
+}
+
+# the last whole periods of the run, refused unless vout and vctrl have settled
+proc post::settled {data {until {}}} {
+    variable window_periods
+    variable settle_volts
+    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)}] t vout vref phi vctrl
+    if {$until eq ""} {
+        set until [lindex $t end]
+    }
+    set edges [wave::edges $t $phi [lindex $t 0] $until]
+    if {[llength $edges] < $window_periods + 1} {
+        error "post: [llength $edges] clock edges before $until, need [expr {$window_periods + 1}]"
+    }
+    set edges [lrange $edges end-$window_periods end]
+    set means [wave::period_means $t $vout $edges]
+    set previous {}
+    foreach period $means {
+        set average [lindex $period 2]
+        if {$previous ne "" && abs($average - $previous) > $settle_volts} {
+            error [format "post: vout not settled, period averages step by %.2f mV" [expr {1e3 * ($average - $previous)}]]
+        }
+        set previous $average
+    }
+    set first [wave::mean $t $vctrl [lindex $edges 0] [lindex $edges 1]]
+    set last [wave::mean $t $vctrl [lindex $edges end-1] [lindex $edges end]]
+    if {abs($last - $first) > $settle_volts} {
+        error [format "post: vctrl still drifts, %.2f mV over the window" [expr {1e3 * ($last - $first)}]]
+    }
+    set a [lindex $edges 0]
+    set b [lindex $edges end]
+    return [dict create start $a end $b \
+        vout [wave::mean $t $vout $a $b] vref [wave::mean $t $vref $a $b] \
+        frequency [expr {$window_periods / ($b - $a)}] \
+        vpp [expr {[wave::extreme $t $vout $a $b max] - [wave::extreme $t $vout $a $b min]}]]
+}
+
+proc post::error_mv {data} {
+    set window [post::settled $data]
+    return [expr {1e3 * abs([dict get $window vout] - [dict get $window vref])}]
+}
+
+proc post::ripple_mv {data} {
+    return [expr {1e3 * [dict get [post::settled $data] vpp]}]
+}
+
+# power at each pin over the settled window, and the losses it splits into
+proc post::efficiency {data} {
+    set window [post::settled $data]
+    set a [dict get $window start]
+    set b [dict get $window end]
+    set t [wave::column $data time]
+    set power {}
+    foreach {name node probe} {vin v(vin) i(v_pin_vin) vdrv v(vdrv) i(v_pin_vdrv) vctl v(vctl) i(v_pin_vctl) vout v(vout) i(v_load_probe)} {
+        set product {}
+        foreach voltage [wave::column $data $node] current [wave::column $data $probe] {
+            lappend product [expr {$voltage * $current}]
+        }
+        dict set power $name [wave::mean $t $product $a $b]
+    }
+    set input [expr {[dict get $power vin] + [dict get $power vdrv] + [dict get $power vctl]}]
+    if {$input <= 0 || [dict get $power vout] <= 0} {
+        error "post: no power flows (input $input W, output [dict get $power vout] W)"
+    }
+
+    # each bottom plate loses C dV^2 a cycle, that is half its moved charge times its swing
+    set plate 0.0
+    foreach plate_node {v(xdut.cb_a) v(xdut.cb_b)} plate_current {i_bottom_a i_bottom_b} {
+        set voltage [wave::column $data $plate_node]
+        set swing [expr {[wave::extreme $t $voltage $a $b max] - [wave::extreme $t $voltage $a $b min]}]
+        set magnitude {}
+        foreach current [wave::column $data $plate_current] {
+            lappend magnitude [expr {abs($current)}]
+        }
+        set plate [expr {$plate + 0.5 * $swing * [wave::mean $t $magnitude $a $b]}]
+    }
+    return [dict create \
+        efficiency_pct [expr {100.0 * [dict get $power vout] / $input}] \
+        conduction_uw [expr {1e6 * ([dict get $power vin] - [dict get $power vout] - $plate)}] \
+        bottom_plate_uw [expr {1e6 * $plate}] \
+        gate_drive_uw [expr {1e6 * [dict get $power vdrv]}] \
+        quiescent_uw [expr {1e6 * [dict get $power vctl]}]]
+}
+
+# no load: input current over whole clock periods that start and end at one vout
+proc post::quiescent_ua {data} {
+    lassign [post::signals $data {v(vout) v(xdut.phi1) i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl)}] t vout phi vin vdrv vctl
+    set edges [wave::edges $t $phi [lindex $t 0] [lindex $t end]]
+    if {[llength $edges] < 3} {
+        error "post: [llength $edges] clock edges, need three for two whole periods"
+    }
+    set a [lindex $edges 1]
+    set b [lindex $edges end]
+    set drift [expr {[wave::at $t $vout $b] - [wave::at $t $vout $a]}]
+    if {abs($drift) > 1e-3} {
+        error [format "post: vout moves %.2f mV over the averaged periods" [expr {1e3 * $drift}]]
+    }
+    set total {}
+    foreach x $vin y $vdrv z $vctl {
+        lappend total [expr {$x + $y + $z}]
+    }
+    return [expr {1e6 * [wave::mean $t $total $a $b]}]
+}
+
+# load step: pre-step average less the lowest vout, and the time to stay within band
+proc post::step {data band} {
+    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(load_control)}] t vout vref phi load
+    set low [wave::extreme $t $load [lindex $t 0] [lindex $t end] min]
+    set high [wave::extreme $t $load [lindex $t 0] [lindex $t end] max]
+    if {$high - $low < 1} {
+        error "post: the load does not step"
+    }
+    set start [lindex [wave::crossings $t $load [expr {$low + 0.01 * ($high - $low)}] 1] 0]
+    set before [post::settled $data $start]
+    set droop [expr {[dict get $before vout] - [wave::extreme $t $vout $start [lindex $t end] min]}]
+    set edges [wave::edges $t $phi $start [lindex $t end]]
+    set means [wave::period_means $t $vout $edges]
+    set target [wave::mean $t $vref $start [lindex $t end]]
+    set settle [wave::settled_at $means $target $band $start]
+    set lastperiod [lindex $means end]
+    if {abs([lindex $lastperiod 2] - $target) > $band} {
+        puts "note: vout has not come back within the run; recovery_us is the whole run after the step"
+        set settle [lindex $t end]
+    }
+    return [dict create droop_mv [expr {1e3 * $droop}] recovery_us [expr {1e6 * ($settle - $start)}]]
+}
+
+# supply ramp from zero: time from the ramp start until the period average stays within 3 %
+proc post::startup_us {data} {
+    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(supply)}] t vout vref phi supply
+    set top [wave::extreme $t $supply [lindex $t 0] [lindex $t end] max]
+    set start [lindex [wave::crossings $t $supply [expr {0.01 * $top}] 1] 0]
+    if {$start eq ""} {
+        error "post: the supply does not ramp"
+    }
+    set edges [wave::edges $t $phi $start [lindex $t end]]
+    set means [wave::period_means $t $vout $edges]
+    set target [wave::at $t $vref [lindex $t end]]
+    set band [expr {0.03 * $target}]
+    if {abs([lindex [lindex $means end] 2] - $target) > $band} {
+        error "post: vout is not within 3 % of setpoint at the end of the run"
+    }
+    return [expr {1e6 * ([wave::settled_at $means $target $band $start] - $start)}]
+}
+
+# reference step: overshoot of the period average past its final value
+proc post::overshoot_pct {data} {
+    variable window_periods
+    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1)}] t vout vref phi
+    set low [wave::extreme $t $vref [lindex $t 0] [lindex $t end] min]
+    set high [wave::extreme $t $vref [lindex $t 0] [lindex $t end] max]
+    if {$high - $low < 2e-3} {
+        error "post: the reference does not step"
+    }
+    set start [lindex [wave::crossings $t $vref [expr {0.5 * ($low + $high)}] 1] 0]
+    set before [dict get [post::settled $data $start] vout]
+    set after [dict get [post::settled $data] vout]
+    set edges [wave::edges $t $phi $start [lindex $t end]]
+    set peak $before
+    foreach period [wave::period_means $t $vout $edges] {
+        if {[lindex $period 2] > $peak} {
+            set peak [lindex $period 2]
+        }
+    }
+    if {$after - $before < 2e-3} {
+        error [format "post: vout moved %.2f mV for the reference step" [expr {1e3 * ($after - $before)}]]
+    }
+    return [expr {max(0.0, 100.0 * ($peak - $after) / ($after - $before))}]
+}
+
+# bias current: time after each event until it stays within 5 % of its final value
+proc post::bias_settle_us {data} {
+    set t [wave::column $data time]
+    set worst 0.0
+    foreach case {fast slow enable} {
+        set current [wave::column $data i(v_probe_$case)]
+        set trigger [wave::column $data v(event_$case)]
+        set top [wave::extreme $t $trigger [lindex $t 0] [lindex $t end] max]
+        set event [lindex [wave::crossings $t $trigger [expr {0.99 * $top}] 1] 0]
+        if {$event eq ""} {
+            error "post: no event on $case"
+        }
+        set end [lindex $t end]
+        set final [wave::mean $t $current [expr {$end - 1e-6}] $end]
+        if {$final <= 0} {
+            error "post: the $case bias carries no current"
+        }
+        set earlier [wave::mean $t $current [expr {$end - 2e-6}] [expr {$end - 1e-6}]]
+        if {abs($earlier - $final) > 0.01 * $final} {
+            error "post: the $case bias never settles, it still moves at the end of the run"
+        }
+        set settle $event
+        foreach ti $t value $current {
+            if {$ti > $event && abs($value - $final) > 0.05 * $final} {
+                set settle $ti
+            }
+        }
+        set worst [expr {max($worst, $settle - $event)}]
+    }
+    return [expr {1e6 * $worst}]
+}
+
+proc post::main {argv} {
+    lassign $argv bench path
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "post: no wave file given and SIGNOFF_DIR unset"
+        }
+        set path [file join $::env(SIGNOFF_DIR) wave.txt]
+    }
+    set data [wave::read $path]
+    switch -- $bench {
+        convert - reg {
+            wave::report error_mv [post::error_mv $data]
+        }
+        ripple {
+            wave::report vpp_mv [post::ripple_mv $data]
+        }
+        efficiency {
+            dict for {name value} [post::efficiency $data] {
+                wave::report $name $value
+            }
+        }
+        quiescent {
+            wave::report input_ua [post::quiescent_ua $data]
+        }
+        step {
+            dict for {name value} [post::step $data 0.025] {
+                wave::report $name $value
+            }
+        }
+        startup {
+            wave::report settle_us [post::startup_us $data]
+        }
+        stability {
+            wave::report overshoot_pct [post::overshoot_pct $data]
+        }
+        bias_start {
+            wave::report settle_us [post::bias_settle_us $data]
+        }
+        default {
+            error "post: no bench called '$bench'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {post::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,27 @@
+.subckt ota vctl vss vref vout nbias itrack vctrl
+
+* tail
+* short stacks because long nmos devices leak tens of na at ff, which would swamp a 5 na itrack
+xm_track_diode_top itrack itrack track_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_track_diode_bot track_mid itrack vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tail_top tail itrack tail_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_tail_bot tail_mid itrack vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_floor tail nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair
+xm_in_vout mirror vout tail vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ 40 um2 each keeps the 3-sigma offset near 3 mv
+xm_in_vref vctrl vref tail vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* load mirror
+xm_load_diode mirror mirror vctl vctl sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_load_out vctrl mirror vctl vctl sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* zero resistor bias
+xm_zero_copy_top zero_bias itrack zero_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ copies a quarter of itrack
+xm_zero_copy_bot zero_mid itrack vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_zero_diode zero_bias zero_bias vctl vctl sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* pi network
+xm_zero vctl zero_bias zero vctl sg13_lv_pmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ sits at vds = 0, gm*r_z is about 1.2 at typ and scales with 1/w
+xc_int vctrl zero cap_cmim w=81.6u l=81.6u  $ c_i = 10 pf, to be trimmed with the converter
+.ends
