@@ -28,9 +28,9 @@ vdrain drain 0 0.5
 v_probe_fast drain probe_fast 0
 v_probe_slow drain probe_slow 0
 v_probe_enable drain probe_en 0
-xfloor_fast probe_fast nbias_fast 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfloor_slow probe_slow nbias_slow 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfloor_en probe_en nbias_en 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfloor_fast probe_fast nbias_fast 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfloor_slow probe_slow nbias_slow 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfloor_en probe_en nbias_en 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .control
 set wr_singlescale

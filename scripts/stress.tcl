@@ -128,7 +128,7 @@ proc stress::main {body_path} {
     cd $::env(SIGNOFF_DIR)
     set circuit [string map [list benches/ [file join $root benches]/] $circuit]
 
-    stress::spit list.sp "$circuit\n.control\nlisting e > expanded.txt\n.endc\n.end\n"
+    stress::spit list.sp "$circuit\n.control\nlisting e > expanded.txt\nquit 0\n.endc\n.end\n"
     if {[catch {exec ngspice -b list.sp > list.log 2>@1} message]} {
         error "stress: ngspice failed to list the netlist: $message"
     }

@@ -6,7 +6,7 @@ xm_track_diode_top itrack itrack track_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68
 xm_track_diode_bot track_mid itrack vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_tail_top tail itrack tail_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_tail_bot tail_mid itrack vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_floor tail nbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_floor tail nbias vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ short channel, because a long one leaks past the 5 na floor at ff
 
 * input pair
 xm_in_vout mirror vout tail vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u  $ 40 um2 each keeps the 3-sigma offset near 3 mv
@@ -24,4 +24,6 @@ xm_zero_diode zero_bias zero_bias vctl vctl sg13_lv_pmos w=8u l=1u as=2.72p ad=2
 * pi network
 xm_zero vctl zero_bias zero vctl sg13_lv_pmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ sits at vds = 0, gm*r_z is about 1.2 at typ and scales with 1/w
 xc_int vctrl zero cap_cmim w=81.6u l=81.6u  $ c_i = 10 pf, to be trimmed with the converter
+* ripple capacitor: keeps the vco starvers' gate kicks off vctrl, its pole sits near twice f_sw
+xc_ripple vctrl vctl cap_cmim w=11.5u l=11.5u
 .ends
