@@ -13,6 +13,7 @@ typ:
 
 unit:
 	tclsh tests/post_test.tcl
+	tclsh tests/stress_test.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -4,9 +4,9 @@ Design review
 The plan of the converter was reviewed before design work began, and a
 second review of the plan followed. Each entry below is a failing case that
 was worked through on the plan, its severity, the fix that the circuit
-carries, and the run that covers it. Status gives what the runs of the
-first-cut circuit showed; the figures themselves are in the README and in
-``signoff/pending``.
+carries, and the run that covers it. None of the converter runs named here
+completes yet (see the design notes), so every case is still to be shown on
+the whole converter; ``signoff/pending`` lists them.
 
 Architecture review
 -------------------
