@@ -2,6 +2,8 @@
 .param high_range=0 load_ua=50 setpoint={0.5 + 0.2 * high_range}
 .param vout_start={setpoint} vctrl_start={vctrl_estimate}
 
+* steps above about 0.3 ns across the slow ring edges of the vco end the run with 'timestep too small'
+
 * expected clock from the slow-switching limit, and the control voltage that gives it;
 * the corner is told by its supply, and only the start of a run depends on these
 .param f_per_ua={vdd < 1.17 ? (high_range > 0.5 ? 103k : 49.6k) : (vdd > 1.23 ? (high_range > 0.5 ? 44k : 26.7k) : (high_range > 0.5 ? 55.6k : 31.2k))}

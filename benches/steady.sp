@@ -1,5 +1,5 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
-.param tstop={60 / frequency_estimate} tmax={0.02 / frequency_estimate}
+.param tstop={18 / frequency_estimate} tmax=0.3n
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}

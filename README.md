@@ -31,16 +31,28 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 
 This is the first cut of all five blocks. Each block was simulated on its own
 bench, loaded by its next stage. The whole converter does not yet complete a
-transient run: ngspice stops with "timestep too small" within the first
-microsecond, at a transition inside the VCO (see the design notes). No
-converter figure has been measured yet, so every converter row of the
-specification stands in `signoff/pending` with that reason. Nothing is drawn.
+transient run: ngspice stops with "timestep too small" within 0.1 to 40 us,
+at a slow edge inside the VCO, and at the slow corner the operating point
+fails (see the design notes). No converter figure has been measured yet, so
+every converter row of the specification stands in `signoff/pending` with that
+reason, as do the model, the planted fault and the layout. Nothing is drawn.
 
-| Figure | Limit | Result | Corner | Source |
-|---|---|---|---|---|
-| VOUT error at 50 uA (function_typ) | 25 mV | not measured, the run stops | typ | schematic, `convert` |
-| bias start-up after ramps and en | 10 us | see `build/signoff/labile_tile/spec/table.md` after `make test` | typ, slow, fast | schematic, `bias_start` |
-| every other row | see the specification | not measured, the run stops | all | schematic |
+The figures below come from `signoff run signoff/labile_tile.toml` on the
+schematic (no extracted layout).
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| function_typ (VOUT error at 50 uA) | 25 mV | not measured, the run stops | typ |
+| function_corners, vout_error, vout_error_mismatch | 25 mV | not measured, the runs stop | all |
+| efficiency | at least 55 % | not measured, the run stops | all |
+| quiescent | 3 uA | not measured, the run stops | typ |
+| ripple | 50 mV | not measured, the run stops | all |
+| step_droop, step_recovery | 100 mV, 10 us | not measured, the runs stop | all |
+| startup | 50 us | not measured, the run stops | all |
+| stability | 25 % | not measured, the runs stop | all |
+| bias_start | 10 us | met: 3.01 us worst (slow), 0.62 us best | all |
+| stress (own row) | 1.65 V | not measured, the run exceeds its 6 minute bound | fast |
+| model_agreement | 10 mV | no model yet | all |
 
 ## Tools
 
@@ -79,8 +91,10 @@ stops early, it prints the ngspice error in place of the figures.
 
 ## CPU time
 
-A converter bench at the typical corner stops after 10 to 30 s of CPU time
-with the error above (hand runs of `convert` at typ, low range). Block runs of
-the driver with the tile took 40 to 66 s for six periods at 1.6 to 20 MHz with
-reltol 1e-3, and 2.7 times as long with 1e-4. The wall time of the whole CI run
-is printed on its last line by `.ci/run`.
+Every converter bench stops early, so its CPU time says nothing yet about the
+budget of two minutes a run. In hand runs of `convert` at typ the stop came
+after 10 to 30 s of CPU time. Block runs of the driver with the tile took 40
+to 66 s for six periods at 1.6 to 20 MHz with reltol 1e-3, and 2.7 times as
+long with 1e-4. The VCO, OTA, bias and driver together ran 10 us only with
+reltol 1e-5, in 18 minutes. The wall time of a whole CI run is printed on the
+last line of `.ci/run`; the last run here took 476 s.
