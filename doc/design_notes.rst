@@ -7,34 +7,26 @@ the fix that the circuit now carries, or the state in which it was left.
 Converter transient stops with "timestep too small"
 ---------------------------------------------------
 
-The whole converter does not yet finish a transient run. At every corner
-ngspice stops with "timestep too small" within 0.1 to 40 us, at a transition
-inside the VCO: in the runs that were dumped, the squaring stage or a ring node
-was crossing its threshold after a few steps of 5 to 13 ns. At the slow corner
-the operating point itself fails. The error names the node of the supply
-feed, but the same stop occurs with an ideal supply.
+The first runs of the whole converter stopped with "timestep too small"
+within 0.1 to 40 us at every corner, always at a slow edge inside the VCO (a
+ring node or the squaring stage crossing its threshold) after a few steps of
+5 to 13 ns. The error names the node of the supply feed, but the same stop
+occurred with an ideal supply. With the VCO, OTA, bias and driver together,
+the stop came at 0.5 us with reltol 1e-4, while reltol 1e-5 ran the full
+10 us. Looser tolerances, trapezoidal integration, maxord 1, trtol, rshunt,
+gmin, itl4 and KLU did not help, nor did rebuilding the squaring stage or the
+non-overlap generator. The step control lets the simulator cross the slow
+ring edges in steps of several nanoseconds, and the next fast edge then
+cannot be resolved from the point it reached.
 
-The following was tried on hand runs of the ``convert`` deck and of the VCO on
-its own, and none removed the stop: reltol 1e-3 and 1e-4, trapezoidal and gear
-integration, maxord 1 and 2, trtol 1 and 20, rshunt, gmin, itl4, KLU, a
-largest step of 0.5 to 2 ns, plain capacitors in place of the MIM units, a
-plain inverter as squaring stage, and the non-overlap generator rebuilt
-without feedback. A VCO alone ran 30 us at some control voltages and stopped
-at others. A simple starved ring with the same stage devices, on an ideal
-supply, ran 30 us at 0.75 to 0.95 V; the same ring with the NMOS starvers
-stacked as two devices in series stopped within 4 us. The driver and the tile
-clocked from pulse sources, with the OTA and bias, ran without a stop.
-
-With the VCO, OTA, bias and driver together (no tile), the stop came at
-0.5 us with reltol 1e-4 and at 0.08 us with trapezoidal integration, while
-reltol 1e-5 ran the full 10 us, in 18 minutes of CPU time for 79,000 points.
-The stop therefore looks like an accuracy problem of the step control around
-the slow ring edges, made worse by the driver's high-impedance nodes, rather
-than a circuit fault. A tolerance that tight is far too slow for the
-converter benches, so the cause must be found in the circuit or the models.
-
-Circuit faults found on the way were fixed (the notes below). The cause of the
-stop itself is open, and every converter row stays pending until it is found.
+The benches therefore bound the transient step at 0.3 ns (with reltol 1e-4).
+With that bound the converter ran at the typical corner: in the low range at
+50 uA the period average of VOUT settled at 0.5015 V with f_sw of 1.37 MHz
+within four periods (a 5 us hand run of ``convert``), and the high-range
+``convert`` hand run gave an error of 1.7 mV. The bound costs about one CPU
+minute per 1.6 us of converter time, so benches at 1 and 10 uA, the load
+step, the start-up and the reference step, which need 50 us to several
+milliseconds, do not finish within their time bounds and stay pending.
 
 VCO started from its symmetric point
 ------------------------------------
@@ -60,6 +52,15 @@ With the OTA driving the VCO, the run stopped within 4 us while the zero
 device had its drain on the integrating capacitor. Swapping its drain and
 source (the device is symmetric and sits at zero drain-source voltage) let the
 OTA and VCO run 10 us together.
+
+Control voltage kicked by the VCO
+---------------------------------
+
+At high frequency vctrl saw only the OTA output, the zero resistor and a few
+femtofarads of wire, while the gates of seven starving devices couple every
+ring edge into it. A 0.2 pF ripple capacitor from vctrl to vctl now holds the
+node; with the zero resistor it adds a pole that tracks f_sw at about twice
+its value, above the loop crossover.
 
 Package inductance without decoupling
 -------------------------------------

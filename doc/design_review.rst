@@ -4,9 +4,10 @@ Design review
 The plan of the converter was reviewed before design work began, and a
 second review of the plan followed. Each entry below is a failing case that
 was worked through on the plan, its severity, the fix that the circuit
-carries, and the run that covers it. None of the converter runs named here
-completes yet (see the design notes), so every case is still to be shown on
-the whole converter; ``signoff/pending`` lists them.
+carries, and the run that covers it. The short converter runs (``convert``,
+``efficiency``, ``ripple``) now complete at the typical and fast corners; the
+runs that need more converter time do not finish within their bounds yet (see
+the design notes), and ``signoff/pending`` lists every case still to be shown.
 
 Architecture review
 -------------------

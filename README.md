@@ -29,29 +29,33 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 
 ## Status
 
-This is the first cut of all five blocks. Each block was simulated on its own
-bench, loaded by its next stage. The whole converter does not yet complete a
-transient run: ngspice stops with "timestep too small" within 0.1 to 40 us,
-at a slow edge inside the VCO, and at the slow corner the operating point
-fails (see the design notes). No converter figure has been measured yet, so
-every converter row of the specification stands in `signoff/pending` with that
-reason, as do the model, the planted fault and the layout. Nothing is drawn.
+This is the first cut of all five blocks, and the whole converter regulates at
+the typical and fast corners in both ranges. The transient runs need a step
+bound of 0.3 ns to get past the slow edges of the VCO (see the design notes),
+which makes every run slow: the benches that need more than about 10 us of
+converter time (light loads, the load step, start-up, the reference step, no
+load and the stress run) exceed their time bounds and are not measured yet. At
+the slow corner the operating point fails. The model, the planted fault and
+the layout are not built. Everything unmet stands in `signoff/pending` with
+its reason. Nothing is drawn.
 
-The figures below come from `signoff run signoff/labile_tile.toml` on the
-schematic (no extracted layout).
+The figures below come from `signoff run signoff/labile_tile.toml` in a clean
+clone (the CI run of this revision), on the schematic with estimated wire
+loads; no layout is extracted.
 
-| Row | Limit | Result | Corner |
+| Row | Limit | Result | Corners |
 |---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | not measured, the run stops | typ |
-| function_corners, vout_error, vout_error_mismatch | 25 mV | not measured, the runs stop | all |
-| efficiency | at least 55 % | not measured, the run stops | all |
-| quiescent | 3 uA | not measured, the run stops | typ |
-| ripple | 50 mV | not measured, the run stops | all |
-| step_droop, step_recovery | 100 mV, 10 us | not measured, the runs stop | all |
-| startup | 50 us | not measured, the run stops | all |
-| stability | 25 % | not measured, the runs stop | all |
-| bias_start | 10 us | met: 3.01 us worst (slow), 0.62 us best | all |
-| stress (own row) | 1.65 V | not measured, the run exceeds its 6 minute bound | fast |
+| function_typ (VOUT error at 50 uA) | 25 mV | met: 1.04 mV (0.50 V), 1.68 mV (0.70 V) | typ |
+| function_corners | 25 mV | 1.62 mV and 2.71 mV at fast; slow not measured (operating point fails) | all |
+| vout_error | 25 mV | 1.53 mV (typ, 0.70 V, 100 uA), 3.03 mV (fast, 0.70 V, 100 uA); the other runs are not measured | all |
+| vout_error_mismatch | 25 mV | 0.05 to 2.8 mV on the 100 uA samples that settled; 1 uA not measured | typ, 6 samples |
+| efficiency (0.50 V, 50 uA) | at least 55 % | 74.2 % (typ), 68.9 % (fast); slow not measured | all |
+| efficiency_stretch | at least 70 % | 74.2 % | typ |
+| loss split at 50 uA (typ / fast) | recorded | conduction 4.94 / 6.64 uW, bottom plate 0.54 / 0.53 uW, gate drive 1.81 / 2.22 uW, quiescent 1.39 / 1.94 uW | typ, fast |
+| ripple (100 uA) | 50 mV | 31.6 / 23.4 mV (typ), 46.0 / 33.4 mV (fast), for 0.50 / 0.70 V | all |
+| bias_start | 10 us | met: 3.01 us worst (slow), 0.61 us best (fast) | all |
+| quiescent, step_droop, step_recovery, startup, stability | see the specification | not measured, the runs exceed their time bounds | all |
+| stress (own row) | 1.65 V | not measured, the run exceeds its time bound | fast |
 | model_agreement | 10 mV | no model yet | all |
 
 ## Tools
@@ -75,8 +79,9 @@ make test    # measurement tests, signoff run on every configuration, and the pe
 ```
 
 `make typ` runs the `convert`, `ripple` and `efficiency` benches at the typical
-corner through `signoff sim` and prints their figures. While the converter run
-stops early, it prints the ngspice error in place of the figures.
+corner in both ranges through `signoff sim` and prints their figures (VOUT
+error, ripple, efficiency and its losses). It takes about ten minutes on
+four cores.
 
 ## Layout of the repository
 
@@ -91,10 +96,10 @@ stops early, it prints the ngspice error in place of the figures.
 
 ## CPU time
 
-Every converter bench stops early, so its CPU time says nothing yet about the
-budget of two minutes a run. In hand runs of `convert` at typ the stop came
-after 10 to 30 s of CPU time. Block runs of the driver with the tile took 40
-to 66 s for six periods at 1.6 to 20 MHz with reltol 1e-3, and 2.7 times as
-long with 1e-4. The VCO, OTA, bias and driver together ran 10 us only with
-reltol 1e-5, in 18 minutes. The wall time of a whole CI run is printed on the
-last line of `.ci/run`; the last run here took 476 s.
+Each converter run takes several CPU minutes, because the step is bounded at
+0.3 ns. In the CI run of this revision, with eight runs sharing eight cores,
+the `convert` runs at typ took 514 s (0.50 V) and 378 s (0.70 V), `efficiency`
+at typ 561 s, `ripple` at typ 408 s and 308 s, and `reg` at 100 uA about 300 s.
+Every run is over the three-minute ceiling of the plan. The longer benches
+were stopped by their time bounds (6 minutes for `reg`, 3 minutes for the
+others), and `bias_start` took 2 s. The whole CI run took 2713 s of wall time.
