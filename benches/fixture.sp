@@ -3,6 +3,7 @@
 .param vout_start={setpoint} vctrl_start={vctrl_estimate}
 
 * steps above about 0.3 ns across the slow ring edges of the vco end the run with 'timestep too small'
+.param tmax=0.3n
 
 * expected clock from the slow-switching limit, and the control voltage that gives it;
 * the corner is told by its supply, and only the start of a run depends on these

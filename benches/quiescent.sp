@@ -17,7 +17,7 @@ v_load load_control 0 0
 .param vout_start={vdd * (0.5 + high_range / 6)} vctrl_start={vdd}
 .include benches/settled.sp
 
-.tran 10n 3m 0 0.3n
+.tran 10n 3m 0 {tmax}
 
 .control
 set wr_singlescale

@@ -1,5 +1,5 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
-.param tstop={18 / frequency_estimate} tmax=0.3n
+.param tstop={18 / frequency_estimate}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}
