@@ -40,7 +40,7 @@ the layout are not built. Everything unmet stands in `signoff/pending` with
 its reason. Nothing is drawn.
 
 The figures below come from `signoff run signoff/labile_tile.toml` in a clean
-clone (the CI run of this revision), on the schematic with estimated wire
+clone (the CI run before the last pending, document and bench-parameter edits), on the schematic with estimated wire
 loads; no layout is extracted.
 
 | Row | Limit | Result | Corners |
