@@ -7,7 +7,7 @@ step: 10 to 100 uA load step with a 1 us edge
 .include spice/labile_tile.sp
 .include benches/fixture.sp
 .param load_ua=10
-.param f_light={10 * f_per_ua} f_heavy={100 * f_per_ua}
+.param f_light={10 * f_per_ua}
 .param t_step={60 / f_light} tstop={t_step + 20u}
 
 v_supply supply 0 {vdd}
