@@ -127,3 +127,70 @@ Second review
        low, and module A's latch is pulsed off at every edge in the high
        range.
      - ``quiescent``, both ranges
+
+Driver review
+-------------
+
+The leaner driver (see the gate driver document) was reviewed as a plan,
+before it was built, by a reader who had only the requirements, the
+architecture, the tile netlist and the driver plan. The reader worked cases at
+the slow and fast corners by hand and with block runs of the tile and a driver
+built to the plan. Runs of the tile with the domain inverters and refresh
+switches confirmed that the dead time covers the latch path (S2B off 0.1 to
+0.3 ns after phi1 falls, S4B on 0.12 to 0.17 ns after phi2 rises), that no
+coupled latch flipped when cb_x moved by 0.84 V in 0.3 ns, that every latch
+powers up in its defined state with en low, and that no terminal pair passes
+1.6 V in steady switching. The faults found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - High range, fast corner, start from empty at 50 uA with 0.5 us
+       phases (the VCO starts at its floor). A slew-limited S1 gate limits
+       the charge moved only while the phase is shorter than the slew, so
+       both flying capacitors charge to the full supply, the series phase
+       pulls cb_b to -0.88 V and S4B, the S2B PMOS dummy and the refresh
+       switch see 2.13 V. With 40 ns phases the limit works only in a narrow
+       band of the ramp.
+     - high
+     - The converter starts in the 2:1 configuration in either range and
+       takes 3:2 once the ramp is up, and S4A and S4B are widened from 8 to
+       32 um. A hold of vctrl at vss while en is low, so that the VCO would
+       restart at the top of its range, was tried and removed (see the
+       design notes).
+     - ``stress`` at fast, both ranges, supply ramp and en edge from empty;
+       ``startup`` at every corner
+   * - 11
+     - cb_b pulled from 0.5 V to -0.89 V in 0.3 ns at start-up. The
+       junction clamps cut the latch difference to 0.45 V (slow), and a
+       refresh during the undershoot leaves 1.96 V across domain B (fast).
+     - medium
+     - Removed with the cause of case 10.
+     - ``stress`` at fast
+   * - 12
+     - Bootstrap droop. At the end of a conduction phase the domain holds
+       0.97 V (slow) and 1.05 V (fast) with 1 pF and the gates of S2A and
+       S3B, about 15 % less gate drive than the plan assumed.
+     - medium
+     - Bootstrap capacitors of 2 pF.
+     - ``ripple`` and ``reg`` at 100 uA, slow
+   * - 13
+     - Refresh charge of 0.20 pC per domain and cycle, about 0.8 uW at
+       1.6 MHz for both domains, against 1.0 uW planned for all gate drive.
+     - low
+     - The loss budget is taken from the efficiency bench's gate-drive
+       figure.
+     - ``efficiency`` (gate_drive_uw)
+   * - 14
+     - Charge injection in the dead time lifts a floating top plate 0.14 to
+       0.2 V above vin at no load (fast), so S3A sees 1.47 V drain-bulk.
+     - low
+     - None needed; within 1.6 V.
+     - ``stress`` at fast, steady switching

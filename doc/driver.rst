@@ -1,0 +1,149 @@
+Gate driver
+===========
+
+The driver turns the two non-overlapping phases of the VCO into the ten gate
+signals of the tile. Seven gates swing between vss and vdrv and are driven by
+plain CMOS gates. The three NMOS switches whose source floats (S2A, S2B, S3A,
+with S3B sharing the gate of S2A) are driven from two bootstrapped domains
+that ride on the bottom plates, domain A on cb_a and domain B on cb_b.
+
+Decode
+------
+
+The static pins are buffered once (``hr``, ``lr``, ``enb``). The range pin
+passes a NAND with the soft-start flag, so the converter always starts in the
+2:1 configuration and takes the 3:2 one once the soft start is over. The VCO holds
+both phases low while en is low, so the phase decode does not repeat en. The
+bottom-plate switches are the one exception: they are closed while en is low,
+so that both bottom plates sit at vss and both domains stay refreshed while
+the converter idles. With every other switch open no path joins vin, vout and
+vss, and the output is released as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Conducts when
+     - Gate
+   * - g1a (S1A, PMOS)
+     - phi1
+     - inverter chain, soft-start pull-down
+   * - g1b (S1B, PMOS)
+     - lr·phi2 + hr·phi1
+     - AOI22 and two inverters, soft-start pull-down
+   * - g2ap (S2A PMOS half)
+     - hr·phi1
+     - NAND2 and two inverters
+   * - g3ap (S3A PMOS half)
+     - hr·phi2
+     - NAND2 and two inverters
+   * - g4a
+     - lr·phi2 + enb
+     - AOI21 and inverter
+   * - g4b
+     - lr·phi1 + hr·phi2 + enb
+     - AOI221 and inverter
+   * - g5
+     - hr·phi2
+     - NAND2 and inverter
+   * - g2a (S2A and S3B, domain A)
+     - lr·phi1
+     - coupled latch in domain A, input from a NAND2 and inverter
+   * - g2b (S2B, domain B)
+     - lr·phi2 + hr·phi1
+     - coupled latch in domain B, input shared with g1b
+   * - g3a (S3A, domain B)
+     - lr·phi2
+     - coupled latch in domain B, input from a NAND2 and inverter
+
+Floating domains
+----------------
+
+Each domain has a 2 pF bootstrap capacitor (cap_cmim) from cb_x to boot_x. A
+PMOS refresh switch (well at boot_x) joins boot_x to vdrv while the bottom
+plate is at vss, so boot_x rides at cb_x plus about vdrv.
+
+Every signal enters a domain through a capacitively coupled latch: a
+cross-coupled inverter pair between cb_x and boot_x, with a 40 fF cap_cmim
+from each latch node to one of a complementary pair of vdrv-domain signals.
+An input edge kicks the two nodes apart by about 0.75 of vdrv, which flips
+the latch regardless of the common-mode position of the domain. When cb_x
+moves, both coupling capacitors pull both nodes alike, so the difference that
+holds the state is kept. The latch has no pulse chain, no replica, no
+cascoded pull-down and no device between the vss and boot domains, and it
+draws no static current. Each latch output drives its gate through one
+inverter inside the domain.
+
+The refresh switch of each domain has its own coupled latch, fed from the
+decode of that module's bottom-plate switch (g4a and its complement for
+domain A, g4b for domain B). The refresh switch therefore closes with S4x
+and opens with it, and never joins vdrv to a boot node that rides on a raised
+plate. In the high range g4a is low while en is high, so domain A is not
+refreshed and holds S2A and S3B off.
+
+At power-up vdrv rises with en low, the plain decode holds g4a and g4b high
+and the switch latches' complementary inputs high. Each coupling capacitor
+lifts the node that it drives with vdrv, so every switch latch powers up off
+and every refresh latch on. A settled bench sets the same state with .ic.
+
+Device bodies and stress
+------------------------
+
+The kit's model cards limit every terminal pair of an sg13_lv device,
+bulk included, to 1.6 V. boot_x reaches cb_x plus vdrv, 1.7 V at typical and
+2.1 V at 1.26 V in the high range at no load, so no domain device may have its
+body at vss.
+
+- Domain NMOS devices sit in an isolated p-well on nBuLay with the body at
+  cb_x. The nBuLay and its n-well ring are tied to vdrv, so the p-well
+  junction stays reverse-biased by at least 0.4 V and the nBuLay-to-substrate
+  junction sees no more than vdrv. Domain PMOS wells are at boot_x. Every
+  terminal pair of a domain device then stays within the domain swing.
+- S2A and S3B have their bodies at cb_a, and S2B and S3A at cb_b. The bottom
+  plate is the lowest potential that each of these switches sees in either
+  range, so no junction is forward-biased, and the gate-bulk voltage is the
+  domain swing, at most vdrv.
+- The refresh PMOS is the one device joining vdrv and a boot node. Open, it
+  sees boot_x minus vdrv, at most 0.84 V.
+- Coupling and bootstrap capacitors are MIM and carry up to 2.1 V.
+
+Soft start
+----------
+
+Into an empty converter the first phases drive a large current through S1x
+and S2x, and the drop across S2x adds to the bootstrap voltage on its
+gate-source pair. In the low range the charged flying capacitor then pulls
+its bottom plate below vss when S4x closes, and in the high range the series
+phase puts twice the charged flying-capacitor voltage across vout, S5 and S4B
+(a first-cut block run saw cb_b at -0.73 V and 2.0 V on S4B). A slew limit on
+S1 alone does not bound the charge moved in a long phase, so the start is
+shaped in four ways.
+
+- The pull-downs of g1a and g1b share a source node that reaches vss through
+  one NMOS whose gate is a ramp node. A 1 pF cap_cmim on the ramp node is held
+  at vss while en is low and charged from vdrv through a long PMOS once en is
+  high, over about 10 us. While the ramp is low the S1 gates fall slowly, and
+  S1 conducts for only part of each phase while the phases are short, as
+  they are after a cold start with vctrl near vss.
+- The converter runs as two 2:1 modules until the ramp passes mid-supply,
+  in either range. VOUT and both flying capacitors then hold about half the
+  supply, and the first 3:2 series phase meets an excess of about 0.7 V
+  instead of twice the supply.
+- S4A and S4B are 32 um wide, so a plate pushed below vss is held within a
+  few hundred millivolts.
+
+Timing
+------
+
+The VCO's non-overlap (1 to 3 ns) separates every pair of switches that must
+not conduct together. The coupled latch flips in about 0.1 ns and its
+inverter follows, so a domain edge and a plain edge differ by well under the
+dead time, and S2x closes no later than S1x, whose path has one more stage.
+
+Device count
+------------
+
+89 MOS in the vdrv domain (buffers, decode, plain drivers, soft start) and
+28 in the two domains (five latches of four, three output inverters, two
+refresh switches), 117 in all against 316 in the first cut, with ten 40 fF
+coupling capacitors, two bootstrap capacitors and the ramp capacitor.
