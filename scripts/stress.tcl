@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/stress.tcl BODY
 # a signoff command bench: runs the converter of BODY twice, once to list every
-# transistor of the expanded netlist, then to find the largest terminal voltage
+# transistor of the expanded netlist, then to find the largest voltage on any
+# of its six terminal pairs
 
 source [file join [file dirname [info script]] wave.tcl]
 
-namespace eval stress {}
+namespace eval stress {
+    variable pairs {gs gd gb ds db sb}
+}
 
 proc stress::slurp {path} {
     if {![file readable $path]} {
@@ -48,24 +51,24 @@ proc stress::voltage {node} {
 proc stress::control {devices} {
     set nodes {}
     foreach device $devices {
-        foreach node [lrange $device 1 3] {
+        foreach node [lrange $device 1 4] {
             if {$node ne "0"} {
                 dict set nodes $node 1
             }
         }
     }
-    set lines [list ".control" "set wr_singlescale" "save [join [lmap node [dict keys $nodes] {stress::voltage $node}] { }]" "run"]
+    set lines [list ".control" "set wr_singlescale" "save [join [lmap node [dict keys $nodes] {stress::voltage $node}] { }]" "run" "rusage tranpoints trantime"]
     set index 0
     foreach device $devices {
-        lassign $device name drain gate source
-        foreach {kind a b} [list gs $gate $source gd $gate $drain ds $drain $source] {
+        lassign $device name drain gate source bulk
+        foreach {kind a b} [list gs $gate $source gd $gate $drain gb $gate $bulk ds $drain $source db $drain $bulk sb $source $bulk] {
             lappend lines "let stress_${index}_$kind = vecmax(abs([stress::voltage $a] - [stress::voltage $b]))"
         }
         incr index
     }
     set names {}
     for {set i 0} {$i < $index} {incr i} {
-        foreach kind {gs gd ds} {
+        foreach kind $stress::pairs {
             lappend names stress_${i}_$kind
         }
     }
@@ -89,7 +92,7 @@ proc stress::worst {devices printed} {
     set found 0
     set best {0 {} {}}
     foreach line [split $printed \n] {
-        if {![regexp {^\s*stress_(\d+)_(gs|gd|ds)\s*=\s*(\S+)\s*$} $line -> index kind value]} {
+        if {![regexp {^\s*stress_(\d+)_(gs|gd|gb|ds|db|sb)\s*=\s*(\S+)\s*$} $line -> index kind value]} {
             if {[string trim $line] ne ""} {
                 error "stress: cannot read '$line'"
             }
@@ -103,7 +106,7 @@ proc stress::worst {devices printed} {
             set best [list $value [lindex [lindex $devices $index] 0] $kind]
         }
     }
-    if {$found != 3 * [llength $devices]} {
+    if {$found != [llength $stress::pairs] * [llength $devices]} {
         error "stress: $found maxima for [llength $devices] transistors"
     }
     return $best
