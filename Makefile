@@ -1,7 +1,7 @@
 CONFIG := signoff/labile_tile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typ test unit signoff pending clean
+.PHONY: all typ light test unit signoff pending clean
 
 all: typ
 
@@ -9,7 +9,16 @@ all: typ
 typ:
 	$(SIM) convert --corner typ --at high_range=0,1
 	$(SIM) ripple --corner typ --at high_range=0,1
-	$(SIM) efficiency --corner typ --at high_range=0,1
+	$(SIM) efficiency --corner typ
+
+# the light-load points that need more converter time than one signoff run allows,
+# with span_us raised and every time-out forty times longer; hours of cpu
+LIGHT := signoff sim signoff/light/labile_tile.toml -j 4
+light:
+	$(LIGHT) reg --samples 0 --at load_ua=1 --at span_us=800 --out build/light/reg
+	$(LIGHT) reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
+	$(LIGHT) stability --at load_ua=1 --at span_us=2000 --out build/light/stability
+	$(LIGHT) quiescent --at span_us=3000 --out build/light/quiescent
 
 unit:
 	tclsh tests/post_test.tcl

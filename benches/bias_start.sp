@@ -37,6 +37,7 @@ set wr_singlescale
 set wr_vecnames
 save i(v_probe_fast) i(v_probe_slow) i(v_probe_enable) v(event_fast) v(event_slow) v(event_enable)
 tran 10n 40u 0 20n
+rusage tranpoints trantime
 wrdata wave.txt i(v_probe_fast) i(v_probe_slow) i(v_probe_enable) v(event_fast) v(event_slow) v(event_enable)
 .endc
 

@@ -2,14 +2,21 @@
 .param high_range=0 load_ua=50 setpoint={0.5 + 0.2 * high_range}
 .param vout_start={setpoint} vctrl_start={vctrl_estimate}
 
-* steps above about 0.3 ns across the slow ring edges of the vco end the run with 'timestep too small'
-.param tmax=0.3n
+* every run stops after span_us of converter time: 75 us, enough for 16 periods at 10 ua,
+* and 10 us below 5 ua, whose settled runs need 0.5 to 3 ms and are made by make light
+* with span_us raised
+.param span_us={load_ua < 5 ? 10 : 75}
 
-* expected clock from the slow-switching limit, and the control voltage that gives it;
+* a step that lands on a clock edge lets newton carry the edge through many gates at once,
+* and the psp devices return nan at the high-impedance nodes it throws far off. 1 ns ran
+* every corner of convert, 2 ns did not.
+.param tmax=1n
+
+* expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it;
 * the corner is told by its supply, and only the start of a run depends on these
-.param f_per_ua={vdd < 1.17 ? (high_range > 0.5 ? 103k : 49.6k) : (vdd > 1.23 ? (high_range > 0.5 ? 44k : 26.7k) : (high_range > 0.5 ? 55.6k : 31.2k))}
+.param f_per_ua={vdd < 1.17 ? (high_range > 0.5 ? 103k : 44k) : (vdd > 1.23 ? (high_range > 0.5 ? 42.6k : 23.2k) : (high_range > 0.5 ? 54k : 27.1k))}
 .param frequency_estimate={max(20k, load_ua * f_per_ua)}
-.param vctrl_estimate={vdd < 1.17 ? 0.737 - 0.065 * log10(frequency_estimate / 1.96e6) : (vdd > 1.23 ? 1.029 - 0.092 * log10(frequency_estimate / 1.66e6) : 0.872 - 0.072 * log10(frequency_estimate / 1.81e6))}
+.param vctrl_estimate={vdd < 1.17 ? 0.8 - 0.066 * log10(frequency_estimate / 278e3) : (vdd > 1.23 ? 1.1 - 0.09 * log10(frequency_estimate / 481e3) : 0.9 - 0.074 * log10(frequency_estimate / 1.22e6))}
 
 * supplies through 1 ohm and 1 nh, one probe for each pin
 v_pin_vin supply vin_feed 0

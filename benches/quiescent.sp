@@ -10,20 +10,20 @@ quiescent: input current at no load, whole clock periods
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}
-v_en en_control 0 pwl(0 0 10n 0 11n 1)
 v_load load_control 0 0
 
 * no load: vout rests at its no-load level with the oscillator at its floor
 .param vout_start={vdd * (0.5 + high_range / 6)} vctrl_start={vdd}
 .include benches/settled.sp
 
-.tran 10n 3m 0 {tmax}
+.tran 10n {min(3m, span_us * 1e-6)} 0 {tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.phi1) i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl)
 run
+rusage tranpoints trantime
 wrdata wave.txt v(vout) v(xdut.phi1) i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl)
 .endc
 .end

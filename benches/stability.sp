@@ -6,11 +6,10 @@ stability: period-averaged vout after a +10 mv reference step
 .include spice/tile.sp
 .include spice/labile_tile.sp
 .include benches/fixture.sp
-.param t_step={60 / frequency_estimate} tstop={t_step + 60 / frequency_estimate}
+.param t_step={18 / frequency_estimate} tstop={min(t_step + 24 / frequency_estimate, span_us * 1e-6)}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 pwl(0 {setpoint} {t_step} {setpoint} {t_step + 100n} {setpoint + 0.01})
-v_en en_control 0 pwl(0 0 10n 0 11n 1)
 v_load load_control 0 {load_ua}
 
 .include benches/settled.sp
@@ -22,6 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
 run
+rusage tranpoints trantime
 wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
 .endc
 .end

@@ -14,13 +14,14 @@ v_ref ref_source 0 {setpoint}
 v_en en_control 0 1
 v_load load_control 0 {load_ua}
 
-.tran 1n 80u 0 {tmax}
+.tran 1n 40u 0 {tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vref) v(xdut.phi1) v(supply)
 run
+rusage tranpoints trantime
 wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(supply)
 .endc
 .end

@@ -1,9 +1,9 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
-.param tstop={18 / frequency_estimate}
+.param periods=16
+.param tstop={min(periods / frequency_estimate, span_us * 1e-6)}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}
-v_en en_control 0 pwl(0 0 10n 0 11n 1)
 v_load load_control 0 {load_ua}
 
 .include benches/settled.sp
@@ -16,6 +16,7 @@ set wr_vecnames
 save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(vin) v(vdrv) v(vctl) v(xdut.cb_a) v(xdut.cb_b)
 save i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl) i(v_load_probe) @c.xdut.c_bottom_a[i] @c.xdut.c_bottom_b[i]
 run
+rusage tranpoints trantime
 let i_bottom_a = @c.xdut.c_bottom_a[i]
 let i_bottom_b = @c.xdut.c_bottom_b[i]
 wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(vin) v(vdrv) v(vctl) v(xdut.cb_a) v(xdut.cb_b) i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl) i(v_load_probe) i_bottom_a i_bottom_b

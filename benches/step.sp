@@ -8,11 +8,10 @@ step: 10 to 100 uA load step with a 1 us edge
 .include benches/fixture.sp
 .param load_ua=10
 .param f_light={10 * f_per_ua}
-.param t_step={60 / f_light} tstop={t_step + 20u}
+.param t_step={16 / f_light} tstop={t_step + 12u}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}
-v_en en_control 0 pwl(0 0 10n 0 11n 1)
 v_load load_control 0 pwl(0 10 {t_step} 10 {t_step + 1u} 100)
 
 .include benches/settled.sp
@@ -24,6 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(load_control)
 run
+rusage tranpoints trantime
 wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(load_control)
 .endc
 .end

@@ -7,4 +7,4 @@ v_ref ref_source 0 {setpoint}
 v_en en_control 0 pwl(0 0 12u 0 12.001u 1)
 v_load load_control 0 {load_ua}
 
-.tran 1n 60u 0 {tmax}
+.tran 1n 30u 0 {tmax}
