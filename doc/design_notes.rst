@@ -7,26 +7,30 @@ the fix that the circuit now carries, or the state in which it was left.
 Converter transient stops with "timestep too small"
 ---------------------------------------------------
 
-The first runs of the whole converter stopped with "timestep too small"
-within 0.1 to 40 us at every corner, always at a slow edge inside the VCO (a
-ring node or the squaring stage crossing its threshold) after a few steps of
-5 to 13 ns. The error names the node of the supply feed, but the same stop
-occurred with an ideal supply. With the VCO, OTA, bias and driver together,
-the stop came at 0.5 us with reltol 1e-4, while reltol 1e-5 ran the full
-10 us. Looser tolerances, trapezoidal integration, maxord 1, trtol, rshunt,
-gmin, itl4 and KLU did not help, nor did rebuilding the squaring stage or the
-non-overlap generator. The step control lets the simulator cross the slow
-ring edges in steps of several nanoseconds, and the next fast edge then
-cannot be resolved from the point it reached.
+The first runs of the whole converter stopped with "timestep too small" within
+0.1 to 40 us at every corner. The stop is a NaN, not a step-size limit.
+ngspice 45 evaluates the OSDI PSP103 devices at the raw Newton iterate with no
+voltage limiting. When a step of a few nanoseconds lands on a VCO edge, Newton
+carries the edge through about fifteen gates in one solve and throws a
+high-impedance node past 100 V. PSP103 returns NaN near 1e6 V, every retry at
+a smaller step starts from that NaN, and the step falls to its floor. The node
+named in the error is only the first in node order. In the first driver the
+nodes thrown first were the midpoints between a vdrv-gated cascode and a
+pulse device and the floating latch nodes.
 
-The benches therefore bound the transient step at 0.3 ns (with reltol 1e-4).
-With that bound the converter ran at the typical corner: in the low range at
-50 uA the period average of VOUT settled at 0.5015 V with f_sw of 1.37 MHz
-within four periods (a 5 us hand run of ``convert``), and the high-range
-``convert`` hand run gave an error of 1.7 mV. The bound costs about one CPU
-minute per 1.6 us of converter time, so benches at 1 and 10 uA, the load
-step, the start-up and the reference step, which need 50 us to several
-milliseconds, do not finish within their time bounds and stay pending.
+The driver was rebuilt without cascodes, pulse chains or replicas (316 to 117
+MOS, see the gate driver document), which halves the cost of a time point.
+The stop remains at a lower rate. Runs of ``convert`` with the new driver and
+the first VCO completed at typical with step bounds of 1, 2, 3 and 5 ns (1 or
+2 fF on every net for the last two), and agreed within 1.5 mV in period-average
+VOUT. At the fast corner the same deck stopped at 42 ns with a 1 ns bound and
+1 fF, and at 2.4 us with 2 ns and 2 fF. A slow-corner high-range run stopped
+at 0.72 us with 2 ns and 1 fF and completed with 1 ns. The bound that the
+benches use is given in the README with the run that chose it.
+
+Most of the points of a converter run are spent at the clock edges, about
+1,000 a period, whatever the bound. A bound of 2 ns therefore costs little at
+full load, and the cost of a run grows with the number of periods it needs.
 
 VCO started from its symmetric point
 ------------------------------------
@@ -42,8 +46,9 @@ Refresh switch on while the converter is disabled
 The refresh latch of each bootstrap domain was set while en was low. After a
 restart with charged plates, the first S2 phase lifted cb_x to VOUT while the
 refresh switch still tied boot_x to vdrv, and the domain collapsed to about
-0.7 V for that half period. The refresh latch is now cleared while en is low
-and set only after S4x closes.
+0.7 V for that half period. In the rebuilt driver the refresh latch follows
+the decode of S4x, and S4x is closed while en is low, so the refresh switch is
+closed only while its bottom plate is held at vss.
 
 OTA zero resistor orientation
 -----------------------------
@@ -88,10 +93,71 @@ repository.
 High-range start-up overstress
 ------------------------------
 
-In a block run of the tile and driver at the fast corner, enabling the high
-range with VOUT and both flying capacitors empty pulled cb_b to -0.73 V through
-the series string in the first phi2 cycles, and S4B, the S2B PMOS half, the
-refresh switch and the domain B cascodes saw up to 2.0 V for three periods,
-against 1.65 V. The low range peaked at 1.58 V in the same run. This is open;
-a stronger S4B or a soft start through a current-limited path are the
-candidates.
+In a block run of the tile and the first driver at the fast corner, enabling
+the high range with VOUT and both flying capacitors empty pulled cb_b to
+-0.73 V through the series string in the first phi2 cycles, and S4B, the S2B
+PMOS half, the refresh switch and the domain B cascodes saw up to 2.0 V for
+three periods. The low range peaked at 1.58 V in the same run. A review of the
+new driver's plan showed that a slew-limited S1 gate alone does not bound the
+charge moved in a long phase (cb_b at -0.88 V and 2.13 V on S4B with 0.5 us
+phases). The converter now limits the S1 turn-on with a 10 us ramp, starts
+in the 2:1 configuration in either range until the ramp is up, and has 32 um
+S4A and S4B. The stress row now checks all six terminal pairs of every device, bulk
+included, against the kit's 1.6 V; its figures are in the README.
+
+Slow-corner operating point
+---------------------------
+
+At ss and -20 C the operating point of the converter failed (gmin and source
+stepping, then the transient operating point), with the first and the new
+driver alike. The same deck failed at tt and -20 C and at ss and 27 C, and
+passed at tt and 27 C with 1.14 V. The cause is a set of VCO nodes that, with
+en low, are joined to the circuit only through transistors that are off (the
+starved tails, their stack midpoints and the ring nodes behind them). At the
+slow corner their leakage conductance is far below 1e-15 S and the matrix is
+nearly singular. 1 Tohm from every node of the VCO to vss was enough for the
+operating point to converge. The sign-off settings now add 1 Tohm on every
+net (rshunt=1e12), a current of at most about a picoampere per net, and the
+slow corner runs.
+
+VCO reduced and its squaring edge
+---------------------------------
+
+The first VCO had stacked NMOS tails in every ring stage, a starved squaring
+inverter whose output took 140 to 225 ns to cross at 32 kHz, and four-stage
+delay chains for the dead time (83 MOS). In the converter at the fast corner
+its squaring edge was where the transient stopped (42 ns with a 1 ns bound,
+4.5 us with 2 ns). The ring keeps its five starved stages and now has single
+tail devices, starvers of l=0.5 um, a squaring stage with hysteresis whose
+output snaps in about 1 ns whatever the slope of the ring, three-input NAND
+gates for the non-overlap and one slow inverter for each dead time (60 MOS,
+with the itrack limit below).
+The same converter deck then ran 6.5 us at both bounds, and the two runs
+agreed within 0.01 mV. Block runs gave dead times of 1.7 to 2.4 ns over the
+corners, a top of 64 MHz at the slow corner with vctrl at 0.1 V, and 2 nA of
+supply current with en low at typical (604 nA before). A relaxation
+oscillator of 44 MOS was also built but not adopted, because the
+specification names a starved ring.
+
+At the fast corner the ring stalls with vctrl within about 15 mV of vctl, as
+the first VCO did, with one phase left high; it still runs at 9.5 kHz with
+vctrl at 1.245 V. The floor of under 15 kHz is met by stopping, which is not
+a clean floor. This is open; a deliberate small floor current is the
+candidate fix.
+
+Control loop locked at the top of the VCO range
+-----------------------------------------------
+
+A hold that took vctrl to vss while en was low was added so that the
+converter would restart with short phases. In a settled high-range run at
+typical, the 1 ns en pulse at the start of the bench pulled vctrl down by
+90 mV (for a nanosecond vctrl sees only the 0.2 pF ripple capacitor, since
+the 10 pF integrating capacitor rides on the zero node), the VCO sped up,
+itrack and with it the OTA tail grew past what the OTA's 4/5 um PMOS load
+mirror can source, and the tail then held vctrl low. The VCO ran at about
+70 MHz and VOUT climbed to 0.77 V with the loop locked. The same lock can
+follow any cold start, where vctrl begins near vss. The hold is removed, and
+the enable switch of the itrack copy is now a 0.5/1 um device. By hand
+calculation it limits itrack to about 6 to 9 uA over the corners, below the
+10 to 15 uA that the load mirror can source; the converter runs are the
+check.
