@@ -6,6 +6,7 @@
 * and 10 us below 5 ua, whose settled runs need 0.5 to 3 ms and are made by make light
 * with span_us raised
 .param span_us={load_ua < 5 ? 10 : 75}
+.param span={span_us}
 
 * a step that lands on a clock edge lets newton carry the edge through many gates at once,
 * and the psp devices return nan at the high-impedance nodes it throws far off. 1 ns ran

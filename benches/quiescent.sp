@@ -16,7 +16,7 @@ v_load load_control 0 0
 .param vout_start={vdd * (0.5 + high_range / 6)} vctrl_start={vdd}
 .include benches/settled.sp
 
-.tran 10n {min(3m, span_us * 1e-6)} 0 {tmax}
+.tran 10n {min(3m, span * 1e-6)} 0 {tmax}
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ stability: period-averaged vout after a +10 mv reference step
 .include spice/tile.sp
 .include spice/labile_tile.sp
 .include benches/fixture.sp
-.param t_step={18 / frequency_estimate} tstop={min(t_step + 24 / frequency_estimate, span_us * 1e-6)}
+.param t_step={18 / frequency_estimate} tstop={min(t_step + 24 / frequency_estimate, span * 1e-6)}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 pwl(0 {setpoint} {t_step} {setpoint} {t_step + 100n} {setpoint + 0.01})

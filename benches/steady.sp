@@ -1,6 +1,6 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
 .param periods=16
-.param tstop={min(periods / frequency_estimate, span_us * 1e-6)}
+.param tstop={min(periods / frequency_estimate, span * 1e-6)}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}

@@ -161,3 +161,21 @@ the enable switch of the itrack copy is now a 0.5/1 um device. By hand
 calculation it limits itrack to about 6 to 9 uA over the corners, below the
 10 to 15 uA that the load mirror can source; the converter runs are the
 check.
+
+VCO stall after the start-up burst
+----------------------------------
+
+A run of the ``startup`` deck at typical in the low range, cut at 16 us, shows
+the converter fill and then lose its clock. The VCO started 2.5 us after the
+supply was up, once the bias had settled, and its first four periods ran at
+about 65 MHz. The soft-start ramp, which starts with the supply, was already
+up by then, so VOUT rose from 0 to 0.54 V within those four periods. The ring
+then stalled, and VOUT fell under the 50 uA load to 0.32 V by 16 us with no
+further clock edge. A second run, whose ramp advanced only while phi2 was
+high, stalled after seven edges with VOUT at 0.15 V and fell to 0 V by 30 us.
+vctrl was not saved in either run. The suspected cause is that vctrl is not
+held where the loop needs it at a cold start: the 0.2 pF ripple capacitor
+ties it to the rising vctl, and once the ring stalls the OTA tail falls with
+itrack to its 5 nA floor, at which the OTA moves vctrl by about 0.5 mV/us.
+The start-up row is unmet, and the loop's start, zero and integrator are the
+next piece of work.
