@@ -19,9 +19,9 @@ v_load load_control 0 {load_ua}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
+save v(vout) v(vref) v(ref_source) v(xdut.phi1) v(xdut.vctrl)
 run
 rusage tranpoints trantime
-wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)
+wrdata wave.txt v(vout) v(vref) v(ref_source) v(xdut.phi1) v(xdut.vctrl)
 .endc
 .end

@@ -160,16 +160,17 @@ proc post::startup_us {data} {
     return [expr {1e6 * ([wave::settled_at $means $target $band $start] - $start)}]
 }
 
-# reference step: overshoot of the period average past its final value
+# reference step: overshoot of the period average past its final value. the step is found
+# on the bench's source, since the vref pin behind its 10 kohm is kicked at every clock edge.
 proc post::overshoot_pct {data} {
     variable window_periods
-    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1)}] t vout vref phi
-    set low [wave::extreme $t $vref [lindex $t 0] [lindex $t end] min]
-    set high [wave::extreme $t $vref [lindex $t 0] [lindex $t end] max]
+    lassign [post::signals $data {v(vout) v(ref_source) v(xdut.phi1)}] t vout source phi
+    set low [wave::extreme $t $source [lindex $t 0] [lindex $t end] min]
+    set high [wave::extreme $t $source [lindex $t 0] [lindex $t end] max]
     if {$high - $low < 2e-3} {
         error "post: the reference does not step"
     }
-    set start [lindex [wave::crossings $t $vref [expr {0.5 * ($low + $high)}] 1] 0]
+    set start [lindex [wave::crossings $t $source [expr {0.5 * ($low + $high)}] 1] 0]
     set before [dict get [post::settled $data $start] vout]
     set after [dict get [post::settled $data] vout]
     set edges [wave::edges $t $phi $start [lindex $t end]]

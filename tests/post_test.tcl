@@ -169,6 +169,7 @@ refuses startup_never {post::startup_us [record 60e-6 1e6 $expressions]} "*not w
 # reference step of 10 mV at 20 us, second-order answer with 30 % overshoot
 set expressions {
     v(vref) {$t < 20e-6 ? 0.5 : 0.51}
+    v(ref_source) {$t < 20e-6 ? 0.5 : 0.51}
     v(xdut.vctrl) 0.6
     v(vout) {$t < 20e-6 ? 0.5 : 0.51 - 0.01 * exp(-($t - 20e-6) / 4.2e-6) * cos(6.283185307 * ($t - 20e-6) / 16e-6)}
 }
@@ -179,12 +180,24 @@ set expected [expr {-100 * exp(-$peak_time / 4.2e-6) * cos($omega * $peak_time)}
 near stability_overshoot {post::overshoot_pct $ringing} $expected 1.0
 set expressions {
     v(vref) {$t < 20e-6 ? 0.5 : 0.51}
+    v(ref_source) {$t < 20e-6 ? 0.5 : 0.51}
     v(xdut.vctrl) 0.6
     v(vout) {$t < 20e-6 ? 0.5 : 0.51 - 0.01 * exp(-($t - 20e-6) / 3e-6)}
 }
 near stability_no_overshoot {post::overshoot_pct [record 100e-6 2e6 $expressions]} 0.0 0.01
-set expressions {v(vref) 0.5 v(xdut.vctrl) 0.6 v(vout) 0.5}
+set expressions {v(vref) 0.5 v(ref_source) 0.5 v(xdut.vctrl) 0.6 v(vout) 0.5}
 refuses stability_no_step {post::overshoot_pct [record 100e-6 2e6 $expressions]} "*does not step*"
+
+# the vref pin kicked 8 mV high from 1 to 2 us: the step is still the one at 20 us
+set expressions {
+    v(vref) {$t < 1e-6 ? 0.5 : ($t < 2e-6 ? 0.508 : ($t < 20e-6 ? 0.5 : 0.51))}
+    v(ref_source) {$t < 20e-6 ? 0.5 : 0.51}
+    v(xdut.vctrl) 0.6
+    v(vout) {$t < 20e-6 ? 0.5 : 0.51 - 0.01 * exp(-($t - 20e-6) / 4.2e-6) * cos(6.283185307 * ($t - 20e-6) / 16e-6)}
+}
+near stability_pin_kicked {post::overshoot_pct [record 100e-6 2e6 $expressions]} $expected 1.0
+set expressions {v(vref) {$t < 20e-6 ? 0.5 : 0.51} v(xdut.vctrl) 0.6 v(vout) 0.5}
+refuses stability_no_source {post::overshoot_pct [record 100e-6 2e6 $expressions]} "*ref_source*"
 
 # bias start: three cases settle after their events at 2, 4 and 6 us, in both orders
 proc bias_record {settle_fast settle_slow settle_enable} {
