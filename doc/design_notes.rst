@@ -32,6 +32,18 @@ Most of the points of a converter run are spent at the clock edges, about
 1,000 a period, whatever the bound. A bound of 2 ns therefore costs little at
 full load, and the cost of a run grows with the number of periods it needs.
 
+Runs that followed the NaN into the driver with over-voltage probes found
+that the nodes thrown first are the stack midpoints of the NAND and AOI gates
+whose static input (lr, hr, en) is off, and the coupled latches with the
+large gate drivers behind them. The midpoints now carry 10 fF each and the
+latch devices are 0.5 um long. With the reduced VCO (see below) and these
+changes, every ``convert`` run at the three corners completed with a 1 ns
+bound, which the benches use. The same six runs with a 2 ns bound, on a
+version with 1 um latch devices, stopped twice. The stop is rarer but not gone: in the sign-off
+run of this revision three of about a hundred converter runs stopped (``reg``
+at 10 uA and ``step`` at the slow corner, ``step`` at the fast corner, all in
+the low range).
+
 VCO started from its symmetric point
 ------------------------------------
 
@@ -103,7 +115,12 @@ charge moved in a long phase (cb_b at -0.88 V and 2.13 V on S4B with 0.5 us
 phases). The converter now limits the S1 turn-on with a 10 us ramp, starts
 in the 2:1 configuration in either range until the ramp is up, and has 32 um
 S4A and S4B. The stress row now checks all six terminal pairs of every device, bulk
-included, against the kit's 1.6 V; its figures are in the README.
+included, against the kit's 1.6 V. In the sign-off run of this revision the
+low range at the fast corner still reached 1.71 V, on the drain-source pair
+of a PMOS in domain A's refresh latch, which points to the domain swing
+growing while its plate is pulled below vss and the refresh switch is closed
+(case 11 of the driver review). The high-range run did not finish within its
+30-minute bound. The overstress is open.
 
 Slow-corner operating point
 ---------------------------
@@ -179,3 +196,16 @@ ties it to the rising vctl, and once the ring stalls the OTA tail falls with
 itrack to its 5 nA floor, at which the OTA moves vctrl by about 0.5 mV/us.
 The start-up row is unmet, and the loop's start, zero and integrator are the
 next piece of work.
+
+Loop settling, droop and mismatch
+---------------------------------
+
+The settled benches start from an estimate of vctrl and of the capacitor
+voltages, and the first periods after en disturb VOUT by up to 20 mV. The
+loop then settles with a slow integral tail: at the slow corner in the low
+range at 100 uA vctrl still moved 5.7 mV over the last eight of sixteen
+periods, and none of the twelve 100 uA mismatch samples settled within sixteen
+periods, since each sample's offset moves the settled point. The load step
+from 10 to 100 uA drooped 119.5 mV at typical in the low range and 113.5 mV at
+the fast corner in the high range, against 100 mV. These are open; the loop's
+zero and integrator, and the start of the benches, are the next piece of work.

@@ -12,7 +12,7 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
             VREF ─┐                       HIGH_RANGE, EN
                   ▼                              │
  VOUT ─────────▶ OTA ── vctrl ──▶ VCO ── phi1, phi2 ──▶ driver ── 10 gates ──▶ tile ──▶ VOUT
-                  ▲   (PI, zero    │ itrack             (decode, pulsed        ▲ C_A, C_B 40 pF
+                  ▲   (PI, zero    │ itrack             (decode, coupled       ▲ C_A, C_B 40 pF
  bias ── nbias ───┴─── tracks f) ◀─┘                     floating latches)     │ C_OUT 400 pF
 ```
 
@@ -24,39 +24,128 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 | vss | ground | common ground |
 | vout | output | regulated rail, 0.50 V or 0.70 V |
 | vref | input | 0.500 V (low range) or 0.700 V (high range) from the system |
-| en | input | static enable; low stops the VCO, opens every switch and turns the bias off |
+| en | input | static enable; low stops the VCO, opens every switch but the two bottom-plate switches (which keep the bootstrap domains refreshed) and turns the bias off |
 | high_range | input | static range select, low for 2:1, high for 3:2; changed only while en is low |
 
 ## Status
 
-This is the first cut of all five blocks, and the whole converter regulates at
-the typical and fast corners in both ranges. The transient runs need a step
-bound of 0.3 ns to get past the slow edges of the VCO (see the design notes),
-which makes every run slow: the benches that need more than about 10 us of
-converter time (light loads, the load step, start-up, the reference step, no
-load and the stress run) exceed their time bounds and are not measured yet. At
-the slow corner the operating point fails. The model, the planted fault and
-the layout are not built. Everything unmet stands in `signoff/pending` with
+All five blocks are at their second cut, and the whole converter regulates at
+50 uA in both ranges at the typical, slow and fast corners. The driver was
+rebuilt on capacitively coupled floating latches (316 to 117 MOS) and the VCO
+was reduced to 60 MOS, so the converter has 221 MOS against 442 before. A
+run now needs a 1 ns step bound instead of 0.3 ns, and a settled run at 50 to
+100 uA costs two to three CPU minutes. The light-load points (1 uA and no
+load) still need hours and run outside CI through `make light`. The
+start-up, the load step and the mismatch samples show that the loop itself
+needs work (slow integral tail, a clock that stalls after a cold start, a
+droop above 100 mV), which is the next piece of work along with the corners,
+the layout and the model. Everything unmet stands in `signoff/pending` with
 its reason. Nothing is drawn.
 
-The figures below come from `signoff run signoff/labile_tile.toml` in a clean
-clone (the CI run before the last pending, document and bench-parameter edits), on the schematic with estimated wire
-loads; no layout is extracted.
+## Results
 
-| Row | Limit | Result | Corners |
+The figures below come from `signoff run signoff/labile_tile.toml`, run by
+`.ci/run` in a clean clone of this revision, on the schematic with estimated
+wire loads (1 fF on every net plus the wire loads in `spice/labile_tile.sp`).
+No layout is extracted and the model is not built. Each cell gives the low
+range, then the high range, where the row has both. The margin is the worst
+figure's distance to the limit.
+
+| Row | Limit | typ | slow | fast | Worst margin | State |
+|---|---|---|---|---|---|---|
+| function_typ (VOUT error at 50 uA) | 25 mV | 0.12 / 1.69 mV | | | 23.3 mV | met |
+| function_corners | 25 mV | 0.12 / 1.69 mV | 0.07 / 1.91 mV | 1.27 / 3.01 mV | 22.0 mV | met |
+| vout_error, 100 uA | 25 mV | 0.27 / 1.73 mV | not settled / 2.15 mV | 1.52 / 3.17 mV | 21.8 mV | pending |
+| vout_error, 10 uA | 25 mV | 0.90 / 1.55 mV | NaN stop / 1.19 mV | 2.81 / 3.30 mV | 21.7 mV | pending |
+| vout_error, 1 uA | 25 mV | stopped after 10 us (make light: 1.95 mV, low range) | stopped after 10 us | stopped after 10 us | | pending (tool) |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | none settled | | | | pending |
+| vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 10 us | | | | pending (tool) |
+| efficiency (low range, 50 uA) | at least 55 % | 74.0 % | 74.6 % | 69.4 % | 14.4 % | met |
+| efficiency_stretch | at least 70 % | 74.0 % | | | 4.0 % | met (stretch) |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.17, 0.43, 1.66, 1.50 uW | 3.90, 0.63, 2.30, 1.70 uW | 6.81, 0.40, 1.91, 1.93 uW | | recorded |
+| quiescent | 3 uA | stopped after 10 us | | | | pending (tool) |
+| ripple (100 uA) | 50 mV | 39.0 / 23.6 mV | not settled / 11.2 mV | 49.8 / 34.3 mV | 0.2 mV | pending |
+| step_droop | 100 mV | 119.5 / 95.1 mV | NaN stop / 50.9 mV | NaN stop / 113.5 mV | -19.5 mV | pending |
+| step_recovery | 10 us | 3.6 / 1.4 us | NaN stop / 1.0 us | NaN stop / 1.6 us | 6.4 us | pending |
+| startup | 50 us | does not settle | does not settle | not finished in 20 min | | pending |
+| stability, 100 uA | 25 % | 0.21 / 0.23 % | not settled / 0.48 % | 0.09 / 0.06 % | 24.5 % | pending |
+| stability, 1 uA | 25 % | stopped after 10 us | stopped after 10 us | stopped after 10 us | | pending (tool) |
+| bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
+| stress (own row, fast only) | 1.6 V | | | 1.71 V / not finished in 30 min | -0.11 V | pending |
+| model_agreement | 10 mV | no model | | | | pending |
+
+"NaN stop" is a run that ngspice ended with "timestep too small" (see the
+design notes); "not settled" is a run that the measurement refused because
+VOUT or vctrl was still moving over its last eight periods. The planted fault
+(`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
+half width) is caught by function_typ: 42.1 and 46.5 mV against 25 mV in the same run.
+
+## Device count
+
+| Block | MOS before | MOS now | Notes |
 |---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | met: 1.04 mV (0.50 V), 1.68 mV (0.70 V) | typ |
-| function_corners | 25 mV | 1.62 mV and 2.71 mV at fast; slow not measured (operating point fails) | all |
-| vout_error | 25 mV | 1.53 mV (typ, 0.70 V, 100 uA), 3.03 mV (fast, 0.70 V, 100 uA); the other runs are not measured | all |
-| vout_error_mismatch | 25 mV | 0.05 to 2.8 mV on the 100 uA samples that settled; 1 uA not measured | typ, 6 samples |
-| efficiency (0.50 V, 50 uA) | at least 55 % | 74.2 % (typ), 68.9 % (fast); slow not measured | all |
-| efficiency_stretch | at least 70 % | 74.2 % | typ |
-| loss split at 50 uA (typ / fast) | recorded | conduction 4.94 / 6.64 uW, bottom plate 0.54 / 0.53 uW, gate drive 1.81 / 2.22 uW, quiescent 1.39 / 1.94 uW | typ, fast |
-| ripple (100 uA) | 50 mV | 31.6 / 23.4 mV (typ), 46.0 / 33.4 mV (fast), for 0.50 / 0.70 V | all |
-| bias_start | 10 us | met: 3.01 us worst (slow), 0.61 us best (fast) | all |
-| quiescent, step_droop, step_recovery, startup, stability | see the specification | not measured, the runs exceed their time bounds | all |
-| stress (own row) | 1.65 V | not measured, the run exceeds its time bound | fast |
-| model_agreement | 10 mV | no model yet | all |
+| tile | 13 | 13 | S4A and S4B widened from 8 to 32 um |
+| driver | 316 | 117 | coupled latches, soft start, 2:1 start in either range |
+| vco | 82 | 60 | single tails, hysteretic squaring, one-stage dead time, itrack limit |
+| ota | 13 | 13 | |
+| bias | 18 | 18 | |
+| converter | 442 | 221 | |
+
+## Simulation cost
+
+Every converter run uses a 1 ns step bound, 1 fF and 1 Tohm on every net, gear
+integration and reltol 1e-4 (`signoff/labile_tile.toml`, `benches/fixture.sp`).
+A time point of the 221-MOS converter costs 5 to 10 ms, and each clock edge
+costs about 250 points whatever the bound, so a period costs about 1,000
+points plus one point a nanosecond between the edges. The table gives one
+run at typical in the low range from the same sign-off run (CPU seconds and
+accepted points as ngspice reports them, converter time from the deck).
+
+| Bench | Converter time | Points | CPU s |
+|---|---|---|---|
+| convert (50 uA) | 11.8 us (16 periods) | 23,050 | 208 |
+| efficiency (50 uA) | 11.8 us | 23,050 | 169 |
+| ripple, reg (100 uA) | 5.9 us | 17,525 | 140 to 164 |
+| reg (10 uA) | 59 us | 70,196 | 440 |
+| reg (1 uA), stopped | 10 us | 10,534 | 57 |
+| quiescent, stopped | 10 us | 10,209 | 46 |
+| step | 71 us | 103,595 | 684 |
+| startup | 40 us | 44,680 | 241 |
+| stability (100 uA) | 15.5 us (42 periods) | 47,688 | 426 |
+| stability (1 uA), stopped | 10 us | 10,534 | 51 |
+| bias_start (bias block alone) | 40 us | 2,148 | 3.6 |
+| stress (fast, low range, from empty) | 30 us | 137,951 | 1,044 |
+
+The whole `.ci/run` took 4,459 s (74 minutes) of wall time on 8 cores, with one
+low-priority `make light` run beside it, against the 60 minutes aimed at. The
+step runs (700 to 1,200 CPU s), the stress runs (1,044 CPU s in the low range,
+30 minutes without finishing in the high range) and the fast-corner start-up
+runs, which reached their 20-minute bound, are the long ones.
+
+## Light loads
+
+The 1 uA points of vout_error, vout_error_mismatch and stability, and the
+quiescent current at no load, need 0.5 to 3 ms of converter time, which at
+about 1,000 points a microsecond and 5.5 ms a point is one to five CPU hours a
+run. CI stops each of them after 10 us of converter time (`span_us` in
+`benches/fixture.sp`), so they fail there and stand in `signoff/pending` with
+a `tool:` reason. `make light` runs exactly those points through `signoff
+sim` with `span_us` raised and every time-out forty times longer
+(`signoff/light/labile_tile.toml`).
+
+`make light` was started once on this revision, beside the sign-off run and at
+low priority with one job (`make light LIGHT="signoff sim
+signoff/light/labile_tile.toml -j 1"`). Its first point, `reg` at 1 uA at
+typical in the low range, finished: 601,616 points and 5,680 CPU s for 590 us
+of converter time, and a VOUT error of 1.95 mV (settled over its last eight
+periods). That figure was read by `scripts/post.tcl` from the run's wave
+file, since `make light` was still on its next point (the same load in the
+high range) when this revision was committed. The other light-load points
+have no figure yet: the rest of `vout_error` and `vout_error_mismatch` at
+1 uA (5 and 12 runs of about 95 CPU minutes each), `stability` at 1 uA (6 runs
+of about 2.5 hours) and `quiescent` (2 runs; the bench starts with vctrl at
+vctl, where block runs of the VCO found the ring stalled at typical, so it may
+not reach the two periods it needs).
 
 ## Tools
 
@@ -69,6 +158,9 @@ The project needs these tools on the machine:
   (`ihp-sg13g2/libs.tech/ngspice`).
 - tclsh 8.6 and GNU make (installed by `.ci/run` when missing).
 
+The specification has no logic block: the static pins are decoded by
+transistor gates inside the driver, so there is no RTL and no digital flow.
+
 ## Use
 
 On a fresh machine, from a clone:
@@ -78,10 +170,10 @@ make typ     # the converter at typical in both ranges: VOUT error, ripple and e
 make test    # measurement tests, signoff run on every configuration, and the pending list
 ```
 
-`make typ` runs the `convert`, `ripple` and `efficiency` benches at the typical
-corner in both ranges through `signoff sim` and prints their figures (VOUT
-error, ripple, efficiency and its losses). It takes about ten minutes on
-four cores.
+`make typ` runs the `convert` and `ripple` benches at the typical corner in
+both ranges and `efficiency` in the low range through `signoff sim`, and
+prints their figures. `make light` runs the light-load points that CI stops
+early (see below); it takes many CPU hours.
 
 ## Layout of the repository
 
@@ -89,17 +181,7 @@ four cores.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `labile_tile.sp`, the converter with estimated wire loads and supply decoupling |
 | `benches/` | plain ngspice decks, one per sign-off bench, and the shared fixture and settled start |
-| `scripts/` | Tcl measurements: `post.tcl` (period averages, settling, overshoot, losses), `stress.tcl` (largest terminal voltage) |
-| `tests/` | tests of the measurements on waveforms with known answers; inputs in `tests/cases/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review table and design notes |
-
-## CPU time
-
-Each converter run takes several CPU minutes, because the step is bounded at
-0.3 ns. In the CI run of this revision, with eight runs sharing eight cores,
-the `convert` runs at typ took 514 s (0.50 V) and 378 s (0.70 V), `efficiency`
-at typ 561 s, `ripple` at typ 408 s and 308 s, and `reg` at 100 uA about 300 s.
-Every run is over the three-minute ceiling of the plan. The longer benches
-were stopped by their time bounds (6 minutes for `reg`, 3 minutes for the
-others), and `bias_start` took 2 s. The whole CI run took 2713 s of wall time.
+| `scripts/` | Tcl measurements: `post.tcl` (period averages, settling, overshoot, losses), `stress.tcl` (largest voltage on any terminal pair) |
+| `tests/` | tests of the measurements on waveforms with known answers (inputs in `tests/cases/`), and the planted faults (`tests/faults/`) |
+| `signoff/` | the locked limits, the configuration, the pending list, and `light/`, the same configuration with longer time-outs for `make light` |
+| `doc/` | gate driver, design review table and design notes |
