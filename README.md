@@ -45,7 +45,10 @@ its reason. Nothing is drawn.
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` in a clean clone of this revision, on the schematic with estimated
+`.ci/run` with an empty HOME in a clean clone of this revision as it stood
+before the last edits to this README, the design notes and the reasons in
+`signoff/pending` (no circuit, bench or script changed after it), on the
+schematic with estimated
 wire loads (1 fF on every net plus the wire loads in `spice/labile_tile.sp`).
 No layout is extracted and the model is not built. Each cell gives the low
 range, then the high range, where the row has both. The margin is the worst
