@@ -132,8 +132,8 @@ xc_g4b_aoi_m2 g4b_aoi_m2 vdrv cap_cmim w=2.6u l=2.6u
 * module a floating domain, low range only
 * a latch is flipped through its coupling capacitors by each edge of its input pair, and a move
 * of cb_a pulls both nodes alike. nmos bodies sit at cb_a in an isolated p-well.
-* the latch devices are long: the kick switches the output inverter at once, and a
-* regeneration slower than a simulator step keeps newton from throwing the nodes
+* the latch devices are 0.5 um long: the kick still switches the output inverter at once,
+* and the slower regeneration made the transient stop rarer in the runs that traced it
 xc_boot_a boot_a cb_a cap_cmim w=36.5u l=36.5u  $ 2 pf, so the gates of s2a and s3b take under 5 % of the boot voltage
 xm_sw_a_tn sw_a_t sw_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_sw_a_tp sw_a_t sw_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
