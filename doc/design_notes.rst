@@ -179,23 +179,45 @@ calculation it limits itrack to about 6 to 9 uA over the corners, below the
 10 to 15 uA that the load mirror can source; the converter runs are the
 check.
 
-VCO stall after the start-up burst
-----------------------------------
+Start-up runaway and stall
+--------------------------
 
-A run of the ``startup`` deck at typical in the low range, cut at 16 us, shows
-the converter fill and then lose its clock. The VCO started 2.5 us after the
-supply was up, once the bias had settled, and its first four periods ran at
-about 65 MHz. The soft-start ramp, which starts with the supply, was already
-up by then, so VOUT rose from 0 to 0.54 V within those four periods. The ring
-then stalled, and VOUT fell under the 50 uA load to 0.32 V by 16 us with no
-further clock edge. A second run, whose ramp advanced only while phi2 was
-high, stalled after seven edges with VOUT at 0.15 V and fell to 0 V by 30 us.
-vctrl was not saved in either run. The suspected cause is that vctrl is not
-held where the loop needs it at a cold start: the 0.2 pF ripple capacitor
-ties it to the rising vctl, and once the ring stalls the OTA tail falls with
-itrack to its 5 nA floor, at which the OTA moves vctrl by about 0.5 mV/us.
-The start-up row is unmet, and the loop's start, zero and integrator are the
-next piece of work.
+A run of ``startup`` at typical in the low range showed the converter fill
+and then lose its clock for good. The supply ramp
+left vctrl near vctl, and the zero node of the PI network followed vctrl up
+the ramp. The OTA, seeing VOUT far below VREF, pulled vctrl down with its
+whole tail; since the tail is itrack, the pull grew with the frequency, and
+vctrl ran from 0.96 V to 0.2 V in about 0.4 us (65 MHz). VOUT overshot to
+0.55 V within a few periods, and the OTA then drove vctrl back to vctl within
+50 ns, where the ring stops. With the ring stopped, itrack is zero and the
+tail is only its floor, which is 0.03 nA at typical (the floor must stay under
+itrack at 1 uA at the fast corner, see OTA floor current at the fast corner),
+so vctrl stayed at vctl for the remaining 25 us while VOUT fell to 0 V under
+the 50 uA load. In a trial with a 3 nA floor (``w=1u l=2u``, 12.7 nA at the
+fast corner, so not kept) the floor brought vctrl back and the same cycle
+repeated every 9 to 15 us.
+
+Both slews happen on the 0.2 pF ripple capacitor and not on the 10 pF
+integrating capacitor. The zero resistor is a PMOS in weak inversion at zero
+drain-source voltage, whose current saturates at about 0.44 itrack once the
+voltage across it passes a few U_T, while the OTA can deliver the whole
+itrack, so the rest charges the ripple capacitor at about 0.56 V per clock
+period. The load step relies on the same slew for its quick response, so the
+ripple capacitor was not enlarged.
+
+The start is now held at a preset (see the control loop document, section
+Start). Until the soft start is done, vctrl is held at the gate of a copy of
+four starving devices fed from the bias reference, the zero node is held at
+vctl and itrack is taken away from the tail, so the loop starts near 7 MHz at
+typical with its integrator charged to the same point. A first cut with a
+copy of one starver and a 1 pF soft-start capacitor never took hold (vctrl
+followed the supply ramp). With 4 pF it reached only 0.98 V of its 0.87 V
+point at typical and 1.11 V of 0.75 V at the slow corner before the release.
+At typical the clock then ran away once more, and at the slow corner the ring
+never started. With the copy of four starvers
+and 2 pF (runs with the 3 nA trial floor), vctrl followed the preset from
+10.4 us at typical and was held at 0.70 V from 11.3 us at the slow corner. The figures of ``startup`` are in the
+README.
 
 Loop settling, droop and mismatch
 ---------------------------------

@@ -195,3 +195,70 @@ powers up in its defined state with en low, and that no terminal pair passes
      - low
      - None needed; within 1.6 V.
      - ``stress`` at fast, steady switching
+
+Loop start review
+-----------------
+
+The start preset (see the control loop document, section Start) was reviewed
+in its first cut, a copy of one starver with a 4 pF soft-start capacitor,
+by a reviewer who had not built it. The review used block runs of the bias,
+OTA and VCO with the driver's soft-start group, and read the converter's
+``startup`` run at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Cold start at typical and slow. The mirror moves the 10 pF
+       integrating capacitor at 12 to 20 mV/us, so at soft_done vctrl is at
+       0.98 V against a point of 0.87 V (typical) and 1.11 V against 0.75 V
+       (slow). The ring gives no edge during the hold, and after the release
+       it runs away to 65 MHz as before.
+     - high
+     - The preset copies four starvers and its mirror carries four times the
+       current (about 1 uA at typical), and the soft-start capacitor is 2 pF.
+       In converter runs of this cut (with the 3 nA trial floor of the design
+       notes and 1 um switches) vctrl followed the preset from 10.4 us and
+       the release came at 13 us at typical, and vctrl was held at 0.70 V
+       from 11.3 us at the slow corner.
+     - ``startup`` at every corner
+   * - 16
+     - Release into a saturated error. In the high range the hold runs 2:1,
+       so VOUT is 70 to 130 mV under 0.70 V at the release. A saturated OTA
+       sinks its whole tail while the zero device passes only about
+       0.44 itrack, so vctrl slews on the 0.2 pF ripple capacitor and the
+       clock ran to 64.5 MHz within 170 ns in a block run at typical.
+     - high
+     - Open. The step relies on the same slew (see the control loop
+       document, large signals). A stack of three zero devices, linear up
+       to the whole tail, was tried and ran the settled ``convert`` at
+       typical in bursts, so it was not kept. The high-range ``startup``
+       runs show what the release does at each corner.
+     - ``startup`` and ``step``, both ranges
+   * - 17
+     - The preset point does not follow the load. It is 1.44 MHz (slow),
+       2.34 MHz (typical) and 7.1 MHz (fast), while 1 uA at the fast corner
+       needs 23 kHz. A start at 1 uA pumps VOUT to about 0.63 V, the ring
+       then stops, and VOUT comes down only through the load (about 44 us)
+       before the loop restarts from the floor current.
+     - medium
+     - Open. The start row is specified at 50 uA; a start at light load
+       overshoots by up to 130 mV for tens of microseconds. Releasing the
+       hold when VOUT comes within about 50 mV of VREF is the candidate fix.
+     - not run (no bench starts at 1 uA)
+   * - 18
+     - en toggled low and high in the high range with VOUT still at 0.70 V
+       (fast). The range is forced to 2:1 until soft_done, so the tile runs
+       2:1 at the preset for about 5 us and pulls VOUT to about 0.63 V.
+     - medium
+     - Open. The 2:1 start is what keeps a start from empty within 1.6 V
+       (see the design notes, high-range start-up overstress). Keeping the
+       clock stopped until soft_done over a charged VOUT is the candidate
+       fix.
+     - not run (no bench toggles en over a charged VOUT)

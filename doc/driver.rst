@@ -120,11 +120,12 @@ S1 alone does not bound the charge moved in a long phase, so the start is
 shaped in four ways.
 
 - The pull-downs of g1a and g1b share a source node that reaches vss through
-  one NMOS whose gate is a ramp node. A 1 pF cap_cmim on the ramp node is held
+  one NMOS whose gate is a ramp node. A 2 pF cap_cmim on the ramp node is held
   at vss while en is low and charged from vdrv through a long PMOS once en is
-  high, over about 10 us. While the ramp is low the S1 gates fall slowly, and
-  S1 conducts for only part of each phase while the phases are short, as
-  they are after a cold start with vctrl near vss.
+  high, over about 20 us. While the ramp is low the S1 gates fall slowly, and
+  S1 conducts for only part of each phase while the phases are short. The
+  flag at mid-supply (``soft_done``) also releases the control loop from its
+  start point (see the control loop document).
 - The converter runs as two 2:1 modules until the ramp passes mid-supply,
   in either range. VOUT and both flying capacitors then hold about half the
   supply, and the first 3:2 series phase meets an excess of about 0.7 V

@@ -1,4 +1,4 @@
-.subckt driver vdrv vss cb_a cb_b phi1 phi2 en high_range g1a g1b g2a g2ap g2b g3a g3ap g4a g4b g5
+.subckt driver vdrv vss cb_a cb_b phi1 phi2 en high_range g1a g1b g2a g2ap g2b g3a g3ap g4a g4b g5 soft_done
 
 * pins
 * the range pin waits for the soft start, so every start runs as two 2:1 modules
@@ -36,11 +36,11 @@ xm_g1b_drv_n g1b g1b_x soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p 
 xm_g1b_drv_p g1b g1b_x vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * soft start
-* the s1 pull-downs reach vss through a device gated by a ramp of about 10 us after en,
+* the s1 pull-downs reach vss through a device gated by a ramp of about 20 us after en,
 * so s1 turns on slowly and moves little charge a phase while the converter fills
 xm_soft_charge soft enb vdrv vdrv sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ about 0.1 ua
 xm_soft_reset soft enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc_soft soft vss cap_cmim w=25.8u l=25.8u  $ 1 pf
+xc_soft soft vss cap_cmim w=36.5u l=36.5u  $ 2 pf
 xm_soft_low soft_low soft vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm_soft_inv_n soft_b soft vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_soft_inv_p soft_b soft vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

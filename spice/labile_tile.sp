@@ -1,9 +1,9 @@
 .subckt labile_tile vin vdrv vctl vss vout vref en high_range
 
 xbias vctl vss en nbias bias
-xota vctl vss vref vout nbias itrack vctrl ota
+xota vctl vss vref vout nbias itrack soft_done vctrl ota
 xvco vctl vss en vctrl phi1 phi2 itrack vco
-xdriver vdrv vss cb_a cb_b phi1 phi2 en high_range g1a g1b g2a g2ap g2b g3a g3ap g4a g4b g5 driver
+xdriver vdrv vss cb_a cb_b phi1 phi2 en high_range g1a g1b g2a g2ap g2b g3a g3ap g4a g4b g5 soft_done driver
 xtile vin vout vss ct_a cb_a ct_b cb_b g1a g1b g2a g2ap g2b g3a g3ap g4a g4b g5 tile
 
 * supply decoupling, each with a series resistor near sqrt(l/c) of a 1 nh package lead,

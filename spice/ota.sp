@@ -1,4 +1,4 @@
-.subckt ota vctl vss vref vout nbias itrack vctrl
+.subckt ota vctl vss vref vout nbias itrack ready vctrl
 
 * tail
 * short stacks because long nmos devices leak tens of na at ff, which would swamp a 5 na itrack
@@ -26,4 +26,17 @@ xm_zero vctl zero_bias zero vctl sg13_lv_pmos w=14u l=1u as=4.76p ad=4.76p ps=28
 xc_int vctrl zero cap_cmim w=81.6u l=81.6u  $ c_i = 10 pf, to be trimmed with the converter
 * ripple capacitor: keeps the vco starvers' gate kicks off vctrl, its pole sits near twice f_sw
 xc_ripple vctrl vctl cap_cmim w=11.5u l=11.5u
+
+* start preset
+* until the soft start is done vctrl is held at the gate of a copy of four starvers and the
+* integrator at the same point, so the first periods cannot run away to the top of the range
+* and the loop takes over near the frequency that a full load needs
+xm_ready_inv_p ready_b ready vctl vctl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_ready_inv_n ready_b ready vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_preset_dump itrack ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ takes itrack, so only the floor pulls on the held vctrl
+xm_preset_zero zero ready vctl vctl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_preset_hold vctrl ready preset vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_preset_diode preset preset vctl vctl sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ four starvers, so the mirror moves the integrating capacitor within a few us
+xm_preset_enable preset ready_b preset_low vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_preset_sink preset_low nbias vss vss sg13_lv_nmos w=60u l=2u as=20.4p ad=20.4p ps=120.68u pd=120.68u
 .ends
