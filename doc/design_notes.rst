@@ -225,9 +225,21 @@ Loop settling, droop and mismatch
 The settled benches start from an estimate of vctrl and of the capacitor
 voltages, and the first periods after en disturb VOUT by up to 20 mV. The
 loop then settles with a slow integral tail: at the slow corner in the low
-range at 100 uA vctrl still moved 5.7 mV over the last eight of sixteen
-periods, and none of the twelve 100 uA mismatch samples settled within sixteen
-periods, since each sample's offset moves the settled point. The load step
-from 10 to 100 uA drooped 119.5 mV at typical in the low range and 113.5 mV at
-the fast corner in the high range, against 100 mV. These are open; the loop's
-zero and integrator, and the start of the benches, are the next piece of work.
+range at 100 uA vctrl still moved 5.3 mV over the last eight of sixteen
+periods, and nine of the twelve 100 uA mismatch samples had not settled
+within sixteen periods, some with period averages stepping by up to 13 mV,
+since each sample's offset moves the settled point. The load step from 10 to
+100 uA drooped 130.1 mV at typical in the low range against 100 mV (with the
+start preset in place; the figure moves by tens of millivolts with the phase
+of the clock at the step). These are open. The large-signal behaviour of the
+PI network (see the control loop document) is the common cause to work on
+next, and the start of the benches with it.
+
+Refresh latch overstress at start-up
+------------------------------------
+
+The stress row reached 1.71 V (low range) and 1.78 V (high range) at the
+fast corner, on the drain-source pair of the PMOS of the refresh latch of
+domain A and of domain B, in the run from an empty converter. Review case 11
+(a bottom plate pulled below vss while its refresh latch is on) is the
+suspected cause and is open.

@@ -172,8 +172,9 @@ powers up in its defined state with en low, and that no terminal pair passes
        junction clamps cut the latch difference to 0.45 V (slow), and a
        refresh during the undershoot leaves 1.96 V across domain B (fast).
      - medium
-     - Expected to go with the cause of case 10. Not closed: the stress run
-       at the fast corner reached 1.71 V in domain A's refresh latch.
+     - Expected to go with the cause of case 10. Not closed: the stress runs
+       at the fast corner reached 1.71 V (domain A) and 1.78 V (domain B,
+       high range) on the drain-source pair of a refresh-latch PMOS.
      - ``stress`` at fast
    * - 12
      - Bootstrap droop. At the end of a conduction phase the domain holds

@@ -30,58 +30,66 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 ## Status
 
 All five blocks are at their second cut, and the whole converter regulates at
-50 uA in both ranges at the typical, slow and fast corners. The driver was
-rebuilt on capacitively coupled floating latches (316 to 117 MOS) and the VCO
-was reduced to 60 MOS, so the converter has 221 MOS against 442 before. A
-run now needs a 1 ns step bound instead of 0.3 ns, and a settled run at 50 to
-100 uA costs two to three CPU minutes. The light-load points (1 uA and no
-load) still need hours and run outside CI through `make light`. The
-start-up, the load step and the mismatch samples show that the loop itself
-needs work (slow integral tail, a clock that stalls after a cold start, a
-droop above 100 mV), which is the next piece of work along with the corners,
-the layout and the model. Everything unmet stands in `signoff/pending` with
-its reason. Nothing is drawn.
+50 uA in both ranges at the typical, slow and fast corners. The driver has 117
+MOS and the converter 229, so a run needs a 1 ns step bound and a settled run
+at 50 to 100 uA costs two to four CPU minutes. A cold start now holds the loop
+at a start point until the soft start is done (see the control loop document).
+Before that the clock stalled after the cold starts at typical and slow; now
+the three start-up runs that finished (typical in both ranges, fast in the low
+range) settled within 15 us, and the other three stopped on the NaN. The
+loop's large-signal behaviour (a saturated OTA slews vctrl on the 0.2 pF
+ripple capacitor) still leaves the load step's droop above 100 mV, a slow
+integral tail at the slow corner and in the mismatch samples, and open
+start-up cases at light load and over a charged VOUT. About one converter run
+in ten stops on the OSDI NaN at the 1 ns bound. The light-load points (1 uA
+and no load) need hours and run outside CI through `make light`. Everything
+unmet stands in `signoff/pending` with its reason. Nothing is drawn.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of this revision as it stood
-before the last edits to this README, the design notes and the reasons in
-`signoff/pending` (no circuit, bench or script changed after it), on the
-schematic with estimated
-wire loads (1 fF on every net plus the wire loads in `spice/labile_tile.sp`).
-No layout is extracted and the model is not built. Each cell gives the low
-range, then the high range, where the row has both. The margin is the worst
-figure's distance to the limit.
+`.ci/run` with an empty HOME in a clean clone of commit ec6613f with nothing
+beside it (so the lock check was not applicable there), on the schematic with
+estimated wire loads (1 fF on every net plus the wire loads in
+`spice/labile_tile.sp`). This README and `signoff/pending` were written after
+that run; no circuit, bench or script changed after it. No layout is
+extracted and the model is not built. Each cell gives the low range, then the
+high range, where the row has both. The margin is the worst figure's distance
+to the limit.
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 0.12 / 1.69 mV | | | 23.3 mV | met |
-| function_corners | 25 mV | 0.12 / 1.69 mV | 0.07 / 1.91 mV | 1.27 / 3.01 mV | 22.0 mV | met |
-| vout_error, 100 uA | 25 mV | 0.27 / 1.73 mV | not settled / 2.15 mV | 1.52 / 3.17 mV | 21.8 mV | pending |
-| vout_error, 10 uA | 25 mV | 0.90 / 1.55 mV | NaN stop / 1.19 mV | 2.81 / 3.30 mV | 21.7 mV | pending |
-| vout_error, 1 uA | 25 mV | stopped after 10 us (make light: 1.95 mV, low range) | stopped after 10 us | stopped after 10 us | | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | none settled | | | | pending |
+| function_typ (VOUT error at 50 uA) | 25 mV | 0.13 / 1.69 mV | | | 23.3 mV | met |
+| function_corners | 25 mV | 0.13 / 1.69 mV | 0.06 / 1.91 mV | 1.17 / 2.95 mV | 22.0 mV | met |
+| vout_error, 100 uA | 25 mV | 0.27 / 1.74 mV | not settled / 2.15 mV | 1.46 / 3.13 mV | 21.9 mV | pending |
+| vout_error, 10 uA | 25 mV | 0.89 / 1.54 mV | 0.35 / 1.19 mV | NaN stop / 3.04 mV | 22.0 mV | pending |
+| vout_error, 1 uA | 25 mV | stopped after 10 us | stopped after 10 us | stopped after 10 us | | pending (tool) |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 1 of 6 settled (0.03 mV) / 2 of 6 (2.35, 2.90 mV) | | | | pending |
 | vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 10 us | | | | pending (tool) |
 | efficiency (low range, 50 uA) | at least 55 % | 74.0 % | 74.6 % | 69.4 % | 14.4 % | met |
 | efficiency_stretch | at least 70 % | 74.0 % | | | 4.0 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.17, 0.43, 1.66, 1.50 uW | 3.90, 0.63, 2.30, 1.70 uW | 6.81, 0.40, 1.91, 1.93 uW | | recorded |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.17, 0.43, 1.67, 1.50 uW | 3.89, 0.63, 2.30, 1.70 uW | 6.81, 0.40, 1.91, 1.94 uW | | recorded |
 | quiescent | 3 uA | stopped after 10 us | | | | pending (tool) |
-| ripple (100 uA) | 50 mV | 39.0 / 23.6 mV | not settled / 11.2 mV | 49.8 / 34.3 mV | 0.2 mV | pending |
-| step_droop | 100 mV | 119.5 / 95.1 mV | NaN stop / 50.9 mV | NaN stop / 113.5 mV | -19.5 mV | pending |
-| step_recovery | 10 us | 3.6 / 1.4 us | NaN stop / 1.0 us | NaN stop / 1.6 us | 6.4 us | pending |
-| startup | 50 us | does not settle | does not settle | not finished in 20 min | | pending |
-| stability, 100 uA | 25 % | 0.21 / 0.23 % | not settled / 0.48 % | 0.09 / 0.06 % | 24.5 % | pending |
+| ripple (100 uA) | 50 mV | 38.9 / 23.6 mV | not settled / 11.2 mV | 49.8 / 34.3 mV | 0.2 mV | pending |
+| step_droop | 100 mV | 130.1 / 94.6 mV | NaN stop / 48.6 mV | NaN stop / 97.1 mV | -30.1 mV | pending |
+| step_recovery | 10 us | 3.7 / 1.4 us | NaN stop / 1.0 us | NaN stop / 1.6 us | 6.3 us | pending (tool) |
+| startup | 50 us | 14.6 / 13.3 us | NaN stop / NaN stop | 14.9 us / NaN stop | 35.1 us | pending (tool) |
+| stability, 100 uA | 25 % | NaN stop / 0.23 % | NaN stop / 0.48 % | 0.08 / 0.06 % | 24.5 % | pending (tool) |
 | stability, 1 uA | 25 % | stopped after 10 us | stopped after 10 us | stopped after 10 us | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
-| stress (own row, fast only) | 1.6 V | | | 1.71 V / not finished in 30 min | -0.11 V | pending |
+| stress (own row, fast only) | 1.6 V | | | 1.71 / 1.78 V | -0.18 V | pending |
 | model_agreement | 10 mV | no model | | | | pending |
 
-"NaN stop" is a run that ngspice ended with "timestep too small" (see the
-design notes); "not settled" is a run that the measurement refused because
-VOUT or vctrl was still moving over its last eight periods. The planted fault
+"NaN stop" is a run that ngspice ended with "timestep too small" on the OSDI
+NaN (see the design notes): 8 of the 85 converter runs of this sign-off run.
+"Not settled" is a run that the measurement refused because VOUT or vctrl
+was still moving over its last eight periods. The step droop depends on
+where in the clock period the load step lands; a scratch run of the same
+bench with a 16-period lead-in, on a variant with a 3 nA OTA floor, gave
+111.9 mV at typical in the low range. The planted fault
 (`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) is caught by function_typ: 42.1 and 46.5 mV against 25 mV in the same run.
+half width) is caught by function_typ: 42.1 and 46.5 mV against 25 mV in the
+same run.
 
 ## Device count
 
@@ -90,40 +98,44 @@ half width) is caught by function_typ: 42.1 and 46.5 mV against 25 mV in the sam
 | tile | 13 | 13 | S4A and S4B widened from 8 to 32 um |
 | driver | 316 | 117 | coupled latches, soft start, 2:1 start in either range |
 | vco | 82 | 60 | single tails, hysteretic squaring, one-stage dead time, itrack limit |
-| ota | 13 | 13 | |
+| ota | 13 | 21 | start preset: three switches, a replica of four starvers, its mirror and enable, an inverter |
 | bias | 18 | 18 | |
-| converter | 442 | 221 | |
+| converter | 442 | 229 | |
 
 ## Simulation cost
 
 Every converter run uses a 1 ns step bound, 1 fF and 1 Tohm on every net, gear
 integration and reltol 1e-4 (`signoff/labile_tile.toml`, `benches/fixture.sp`).
-A time point of the 221-MOS converter costs 5 to 10 ms, and each clock edge
+A time point of the 229-MOS converter costs 5 to 10 ms, and each clock edge
 costs about 250 points whatever the bound, so a period costs about 1,000
 points plus one point a nanosecond between the edges. The table gives one
 run at typical in the low range from the same sign-off run (CPU seconds and
-accepted points as ngspice reports them, converter time from the deck).
+accepted points as ngspice reports them, converter time from the deck),
+except where a row says otherwise.
 
 | Bench | Converter time | Points | CPU s |
 |---|---|---|---|
-| convert (50 uA) | 11.8 us (16 periods) | 23,050 | 208 |
-| efficiency (50 uA) | 11.8 us | 23,050 | 169 |
-| ripple, reg (100 uA) | 5.9 us | 17,525 | 140 to 164 |
-| reg (10 uA) | 59 us | 70,196 | 440 |
-| reg (1 uA), stopped | 10 us | 10,534 | 57 |
-| quiescent, stopped | 10 us | 10,209 | 46 |
-| step | 71 us | 103,595 | 684 |
-| startup | 40 us | 44,680 | 241 |
-| stability (100 uA) | 15.5 us (42 periods) | 47,688 | 426 |
-| stability (1 uA), stopped | 10 us | 10,534 | 51 |
-| bias_start (bias block alone) | 40 us | 2,148 | 3.6 |
-| stress (fast, low range, from empty) | 30 us | 137,951 | 1,044 |
+| convert (50 uA) | 11.8 us (16 periods) | 23,029 | 221 |
+| efficiency (50 uA) | 11.8 us | 23,029 | 213 |
+| ripple, reg (100 uA) | 5.9 us | 17,591 | 163 to 169 |
+| reg (10 uA) | 59 us | 70,205 | 464 |
+| reg (1 uA), stopped | 10 us | 10,532 | 61 |
+| quiescent, stopped | 10 us | 10,209 | 55 |
+| step (11 periods at 10 uA, then 12 us) | 52.6 us | 81,447 | 601 |
+| startup (from the supply ramp) | 32 us | 70,188 | 604 |
+| stability (100 uA, high range) | 7.8 us (42 periods) | 42,269 | 358 |
+| stability (1 uA), stopped | 10 us | 10,532 | 69 |
+| bias_start (bias block alone) | 40 us | 2,148 | 3.5 |
+| stress (fast, low range, from empty) | 30 us | 95,425 | 912 |
+| stress (fast, high range, from empty) | 30 us | 118,321 | 1,122 |
 
-The whole `.ci/run` took 4,459 s (74 minutes) of wall time on 8 cores, with one
-low-priority `make light` run beside it, against the 60 minutes aimed at. The
-step runs (700 to 1,200 CPU s), the stress runs (1,044 CPU s in the low range,
-30 minutes without finishing in the high range) and the fast-corner start-up
-runs, which reached their 20-minute bound, are the long ones.
+The whole `.ci/run` took 3,717 s (62 minutes) of wall time on 8 cores, against
+the 60 minutes aimed at; the spec group took 3,411 s and the planted fault
+301 s. For its last 15 minutes six `make light` runs shared the machine at
+the lowest priority on cores that the sign-off run had left idle. The runs
+are started in the order of the rows, so the two stress runs (15 and 19 CPU
+minutes) start last and set the end, and the start-up runs at the fast corner
+(16 and 31 CPU minutes) are the longest.
 
 ## Light loads
 
@@ -187,4 +199,4 @@ early (see below); it takes many CPU hours.
 | `scripts/` | Tcl measurements: `post.tcl` (period averages, settling, overshoot, losses), `stress.tcl` (largest voltage on any terminal pair) |
 | `tests/` | tests of the measurements on waveforms with known answers (inputs in `tests/cases/`), and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configuration, the pending list, and `light/`, the same configuration with longer time-outs for `make light` |
-| `doc/` | gate driver, design review table and design notes |
+| `doc/` | gate driver, control loop, design review table and design notes |
