@@ -39,10 +39,19 @@ large gate drivers behind them. The midpoints now carry 10 fF each and the
 latch devices are 0.5 um long. With the reduced VCO (see below) and these
 changes, every ``convert`` run at the three corners completed with a 1 ns
 bound, which the benches use. The same six runs with a 2 ns bound, on a
-version with 1 um latch devices, stopped twice. The stop is rarer but not gone: in the sign-off
-run of this revision three of about a hundred converter runs stopped (``reg``
-at 10 uA and ``step`` at the slow corner, ``step`` at the fast corner, all in
-the low range).
+version with 1 um latch devices, stopped twice. The stop is rarer but not
+gone. With the start preset in the OTA, the sign-off run with 1 fF on every
+net stopped in 8 of 85 converter runs (start-up at the slow corner and at
+fast in the high range, the step at fast and slow and ``reg`` at 10 uA at
+fast in the low range, and stability at 100 uA at typical and slow in the low
+range).
+Four of them were rerun with 2 fF on every net: three completed and the
+fourth stopped later (start-up at fast in the high range, at 30.6 us instead
+of 25.2 us). A whole sign-off run with 2 fF then stopped in 11 of its first 55
+converter runs, among them ``convert`` at the slow corner in the low range,
+which completes with 1 fF. The stops move with the per-net capacitance
+rather than going away, so the benches keep 1 fF, and a run that stops is
+recorded with its cost.
 
 VCO started from its symmetric point
 ------------------------------------
