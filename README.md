@@ -148,19 +148,25 @@ a `tool:` reason. `make light` runs exactly those points through `signoff
 sim` with `span_us` raised and every time-out forty times longer
 (`signoff/light/labile_tile.toml`).
 
-`make light` was started once on this revision, beside the sign-off run and at
-low priority with one job (`make light LIGHT="signoff sim
+`make light` was started once, on the revision before the start preset (the
+circuit of commit 2495fb6), beside that revision's sign-off run and at low
+priority with one job (`make light LIGHT="signoff sim
 signoff/light/labile_tile.toml -j 1"`). Its first point, `reg` at 1 uA at
 typical in the low range, finished: 601,616 points and 5,680 CPU s for 590 us
 of converter time, and a VOUT error of 1.95 mV (settled over its last eight
-periods). That figure was read by `scripts/post.tcl` from the run's wave
-file, since `make light` was still on its next point (the same load in the
-high range) when this revision was committed. The other light-load points
-have no figure yet: the rest of `vout_error` and `vout_error_mismatch` at
-1 uA (5 and 12 runs of about 95 CPU minutes each), `stability` at 1 uA (6 runs
-of about 2.5 hours) and `quiescent` (2 runs; the bench starts with vctrl at
-vctl, where block runs of the VCO found the ring stalled at typical, so it may
-not reach the two periods it needs).
+periods), read by `scripts/post.tcl` from the run's wave file. The start
+preset is off in the settled benches, but that figure was not made on this
+revision. On this revision the six `reg` points at 1 uA were started at the
+lowest priority during the last minutes of the sign-off run; the slow
+low-range point stopped on the OSDI NaN at 65.6 us of converter time
+(834 CPU s), and the other five were stopped with no figure to free the
+machine for other runs (two after about 18 and three after about 34
+minutes). The other light-load points have no figure
+yet: the rest of `vout_error` and `vout_error_mismatch` at 1 uA (5 and 12
+runs of about 95 CPU minutes each), `stability` at 1 uA (6 runs of about 2.5
+hours) and `quiescent` (2 runs; the bench starts with vctrl at vctl, where
+block runs of the VCO found the ring stalled at typical, so it may not reach
+the two periods it needs).
 
 ## Tools
 
