@@ -30,14 +30,16 @@ Large signals
 
 The zero device is in weak inversion, so its current saturates at about
 0.44 itrack once a few U_T stand across it. A saturated OTA delivers the
-whole itrack, and the rest charges the ripple capacitor, which moves vctrl by
-about 0.5 V in one clock period. The load step needs this quick slew, since
-the frequency must rise tenfold within about a microsecond. The same slew
+whole itrack, and the rest charges the ripple capacitor, which by hand
+calculation moves vctrl by about 0.5 V in one clock period. The load step
+needs this quick slew, since the frequency must rise tenfold within about a
+microsecond. The same slew
 lets a large error run the VCO away to the top of its range, and a large
 overshoot then drives vctrl to vctl, where the ring stops and the tail falls
 to its floor. A stack of three zero devices, which stays linear up to the
 whole tail, was tried and not kept: the zero resistor still opens when itrack
-falls, and the converter ran in bursts at typical.
+falls, and the settled ``convert`` run at typical in the low range ran in
+bursts.
 
 Start
 -----
@@ -62,5 +64,6 @@ The start point is a fixed current, so it does not follow the load. A start
 at 1 uA pumps VOUT towards its no-load level (about 0.63 V at the fast
 corner) during the hold, the ring then stops, and VOUT comes back to the
 setpoint only through the load. In the high range the release meets the
-error between the 2:1 level and 0.70 V, so the OTA starts saturated. These
-are open cases of the design review.
+error between the 2:1 level and 0.70 V, so the OTA starts saturated. Both
+come from block runs and hand calculation of the design review, where they
+are open cases.
