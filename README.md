@@ -24,7 +24,7 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 | vss | ground | common ground |
 | vout | output | regulated rail, 0.50 V or 0.70 V |
 | vref | input | 0.500 V (low range) or 0.700 V (high range) from the system |
-| en | input | static enable; low stops the VCO, opens every switch but the two bottom-plate switches (which keep the bootstrap domains refreshed) and turns the bias off |
+| en | input | static enable; low stops the VCO, opens every switch but the two bottom-plate switches (which keep the bootstrap domains refreshed) and turns the bias off; after it rises, a soft start of about 8 us runs 2:1 with the loop held at a start point |
 | high_range | input | static range select, low for 2:1, high for 3:2; changed only while en is low |
 
 ## Status
