@@ -52,7 +52,10 @@ The figures below come from `signoff run signoff/labile_tile.toml`, run by
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
 `spice/labile_tile.sp`). This README and `signoff/pending` were written after
-that run; no circuit, bench or script changed after it. No layout is
+that run; no circuit, bench or script changed after it. A second `.ci/run`,
+of commit 3febb83 (the same circuits, benches and configuration, with only
+documents changed), gave the same outcome in every one of its 88 runs. No
+layout is
 extracted and the model is not built. Each cell gives the low range, then the
 high range, where the row has both. The margin is the worst figure's distance
 to the limit.
@@ -129,10 +132,11 @@ except where a row says otherwise.
 | stress (fast, low range, from empty) | 30 us | 95,425 | 912 |
 | stress (fast, high range, from empty) | 30 us | 118,321 | 1,122 |
 
-The whole `.ci/run` took 3,717 s (62 minutes) of wall time on 8 cores, against
-the 60 minutes aimed at; the spec group took 3,411 s and the planted fault
-301 s. For its last 15 minutes six `make light` runs shared the machine at
-the lowest priority on cores that the sign-off run had left idle. The runs
+The second `.ci/run`, with nothing else running on the machine, took 3,114 s
+(52 minutes) of wall time on 8 cores; the spec group took 2,880 s and the
+planted fault 231 s. The first took 3,717 s; for its last 15 minutes six
+`make light` runs shared the machine at the lowest priority on cores that the
+sign-off run had left idle. The runs
 are started in the order of the rows, so the two stress runs (15 and 19 CPU
 minutes) start last and set the end, and the start-up runs at the fast corner
 (16 and 31 CPU minutes) are the longest.
