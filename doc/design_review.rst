@@ -202,9 +202,10 @@ Loop start review
 
 The start preset (see the control loop document, section Start) was reviewed
 in its first cut, a copy of one starver with a 4 pF soft-start capacitor,
-by a reviewer who had not built it. The review used block runs of the bias,
-OTA and VCO with the driver's soft-start group, and read the converter's
-``startup`` run at typical.
+by a reader who had no part in building it and had the requirements, the
+architecture, the control loop document and the netlists. The reader used
+block runs of the bias, OTA and VCO with the driver's soft-start group, and
+read the converter's ``startup`` run at typical.
 
 .. list-table::
    :header-rows: 1
