@@ -18,7 +18,16 @@ xm_p2_inv_p p2b phi2 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p p
 * s1a, phi1
 xm_g1a_pre_n g1a_x p1b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g1a_pre_p g1a_x p1b vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g1a_drv_n g1a g1a_x soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g1a_drv_n g1a g1a_x g1a_on vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the top-plate switches turn on only after a delayed copy of their input has risen, so the
+* bottom-plate switch of the same module is closed first and the top plate never throws a
+* floating bottom plate, and its domain, faster than the latches can follow. turn-off is not delayed.
+xm_g1a_late g1a_on g1a_late soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g1a_delay_n1 g1a_delay_m g1a_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g1a_delay_p1 g1a_delay_m g1a_x vdrv vdrv sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc_g1a_delay g1a_delay_m vss cap_cmim w=3.6u l=3.6u  $ 20 ff on a 1 um inverter, about 0.6 ns at fast and 1 ns at slow
+xm_g1a_delay_n2 g1a_late g1a_delay_m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g1a_delay_p2 g1a_late g1a_delay_m vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g1a_drv_p g1a g1a_x vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * s1b and s2b, lr.phi2 + hr.phi1
@@ -32,7 +41,13 @@ xm_g1b_aoi_p3 g1b_pre hr g1b_aoi_m vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad
 xm_g1b_aoi_p4 g1b_pre phi1 g1b_aoi_m vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g1b_mid_n g1b_x g1b_pre vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g1b_mid_p g1b_x g1b_pre vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g1b_drv_n g1b g1b_x soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g1b_drv_n g1b g1b_x g1b_on vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g1b_late g1b_on g1b_late soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_g1b_delay_n1 g1b_delay_m g1b_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g1b_delay_p1 g1b_delay_m g1b_x vdrv vdrv sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc_g1b_delay g1b_delay_m vss cap_cmim w=3.6u l=3.6u
+xm_g1b_delay_n2 g1b_late g1b_delay_m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g1b_delay_p2 g1b_late g1b_delay_m vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g1b_drv_p g1b g1b_x vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * soft start
@@ -62,7 +77,13 @@ xm_g3ap_nand_pa g3ap_pre hr vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0
 xm_g3ap_nand_pb g3ap_pre phi2 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g3ap_mid_n g3ap_x g3ap_pre vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xm_g3ap_mid_p g3ap_x g3ap_pre vdrv vdrv sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xm_g3ap_drv_n g3ap g3ap_x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_g3ap_drv_n g3ap g3ap_x g3ap_on vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_g3ap_late g3ap_on g3ap_late vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_g3ap_delay_n1 g3ap_delay_m g3ap_x vss vss sg13_lv_nmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g3ap_delay_p1 g3ap_delay_m g3ap_x vdrv vdrv sg13_lv_pmos w=0.3u l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc_g3ap_delay g3ap_delay_m vss cap_cmim w=3.6u l=3.6u
+xm_g3ap_delay_n2 g3ap_late g3ap_delay_m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g3ap_delay_p2 g3ap_late g3ap_delay_m vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g3ap_drv_p g3ap g3ap_x vdrv vdrv sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * bottom plates to vss
@@ -75,8 +96,9 @@ xm_g4a_aoi_p2 g4a_aoi_m phi2 vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=
 xm_g4a_aoi_p3 g4a_pre enb g4a_aoi_m vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g4a_drv_n g4a g4a_pre vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g4a_drv_p g4a g4a_pre vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_g4b_aoi_n1 g4b_pre lr g4b_aoi_s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_g4b_aoi_n2 g4b_aoi_s1 phi1 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wider low-range path, so s4b closes before g2a, which also closes s3b
+xm_g4b_aoi_n1 g4b_pre lr g4b_aoi_s1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_g4b_aoi_n2 g4b_aoi_s1 phi1 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g4b_aoi_n3 g4b_pre hr g4b_aoi_s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g4b_aoi_n4 g4b_aoi_s2 phi2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g4b_aoi_n5 g4b_pre enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -86,7 +108,7 @@ xm_g4b_aoi_p3 g4b_aoi_m2 hr g4b_aoi_m1 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612
 xm_g4b_aoi_p4 g4b_aoi_m2 phi2 g4b_aoi_m1 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xm_g4b_aoi_p5 g4b_pre enb g4b_aoi_m2 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xm_g4b_drv_n g4b g4b_pre vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_g4b_drv_p g4b g4b_pre vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_g4b_drv_p g4b g4b_pre vdrv vdrv sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * series stitch, high range
 xm_g5_nand_na g5_pre hr g5_nand_s vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -94,7 +116,13 @@ xm_g5_nand_nb g5_nand_s phi2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.
 xm_g5_nand_pa g5_pre hr vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g5_nand_pb g5_pre phi2 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g5_drv_n g5 g5_pre vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_g5_drv_p g5 g5_pre vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_g5_drv_p g5 g5_pre g5_on vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_g5_late g5_on g5_late vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_g5_delay_n1 g5_delay_m g5_pre vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g5_delay_p1 g5_delay_m g5_pre vdrv vdrv sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc_g5_delay g5_delay_m vss cap_cmim w=3.6u l=3.6u
+xm_g5_delay_n2 g5_late g5_delay_m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_g5_delay_p2 g5_late g5_delay_m vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * domain inputs
 xm_a_nand_na a_pre lr a_nand_s vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -111,8 +139,9 @@ xm_c_inv_n c_x c_pre vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 xm_c_inv_p c_x c_pre vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * stack nodes
-* a stack node floats whenever its static input (lr, hr, en) is off. 10 ff on each gives it a
-* defined charge, and the transient no longer stops there when a step lands on a clock edge.
+* a stack node floats whenever its static input (lr, hr, en) is off, or its delayed input has
+* not risen yet. 10 ff on each gives it a defined charge, and the transient no longer stops
+* there when a step lands on a clock edge.
 xc_hr_nand_s hr_nand_s vss cap_cmim w=2.6u l=2.6u
 xc_g1b_aoi_s1 g1b_aoi_s1 vss cap_cmim w=2.6u l=2.6u
 xc_g1b_aoi_s2 g1b_aoi_s2 vss cap_cmim w=2.6u l=2.6u
@@ -128,25 +157,28 @@ xc_g1b_aoi_m g1b_aoi_m vdrv cap_cmim w=2.6u l=2.6u
 xc_g4a_aoi_m g4a_aoi_m vdrv cap_cmim w=2.6u l=2.6u
 xc_g4b_aoi_m1 g4b_aoi_m1 vdrv cap_cmim w=2.6u l=2.6u
 xc_g4b_aoi_m2 g4b_aoi_m2 vdrv cap_cmim w=2.6u l=2.6u
+xc_g1a_on g1a_on vss cap_cmim w=2.6u l=2.6u
+xc_g1b_on g1b_on vss cap_cmim w=2.6u l=2.6u
+xc_g3ap_on g3ap_on vss cap_cmim w=2.6u l=2.6u
+xc_g5_on g5_on vdrv cap_cmim w=2.6u l=2.6u
 
 * module a floating domain, low range only
 * a latch is flipped through its coupling capacitors by each edge of its input pair, and a move
 * of cb_a pulls both nodes alike. nmos bodies sit at cb_a in an isolated p-well.
-* the latch devices are 0.5 um long: the kick still switches the output inverter at once,
-* and the slower regeneration made the transient stop rarer in the runs that traced it
+* the latch devices are short, so a held node follows a bottom-plate move within its rails
 xc_boot_a boot_a cb_a cap_cmim w=36.5u l=36.5u  $ 2 pf, so the gates of s2a and s3b take under 5 % of the boot voltage
-xm_sw_a_tn sw_a_t sw_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_a_tp sw_a_t sw_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_sw_a_cn sw_a_c sw_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_a_cp sw_a_c sw_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_a_tn sw_a_t sw_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_a_tp sw_a_t sw_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_a_cn sw_a_c sw_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_a_cp sw_a_c sw_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_a_t sw_a_t a_x cap_cmim w=5.2u l=5.2u  $ 40 ff, several times the latch node, so an edge kicks the nodes apart by most of vdrv
 xc_sw_a_c sw_a_c a_pre cap_cmim w=5.2u l=5.2u
 xm_g2a_drv_n g2a sw_a_c cb_a cb_a sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g2a_drv_p g2a sw_a_c boot_a boot_a sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_ref_a_tn ref_a_t ref_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_ref_a_tp ref_a_t ref_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_ref_a_cn ref_a_c ref_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_ref_a_cp ref_a_c ref_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_ref_a_tn ref_a_t ref_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_ref_a_tp ref_a_t ref_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_ref_a_cn ref_a_c ref_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_ref_a_cp ref_a_c ref_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_ref_a_t ref_a_t g4a cap_cmim w=5.2u l=5.2u
 xc_ref_a_c ref_a_c g4a_pre cap_cmim w=5.2u l=5.2u
 * the refresh switch has its own latch, following s4a, so it never joins vdrv to a raised boot node
@@ -154,26 +186,26 @@ xm_refresh_a boot_a ref_a_c vdrv boot_a sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.
 
 * module b floating domain
 xc_boot_b boot_b cb_b cap_cmim w=36.5u l=36.5u
-xm_sw_b_tn sw_b_t sw_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_b_tp sw_b_t sw_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_sw_b_cn sw_b_c sw_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_b_cp sw_b_c sw_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_b_tn sw_b_t sw_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_b_tp sw_b_t sw_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_b_cn sw_b_c sw_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_b_cp sw_b_c sw_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_b_t sw_b_t g1b_x cap_cmim w=5.2u l=5.2u
 xc_sw_b_c sw_b_c g1b_pre cap_cmim w=5.2u l=5.2u
 xm_g2b_drv_n g2b sw_b_c cb_b cb_b sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm_g2b_drv_p g2b sw_b_c boot_b boot_b sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_sw_c_tn sw_c_t sw_c_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_c_tp sw_c_t sw_c_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_sw_c_cn sw_c_c sw_c_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_c_cp sw_c_c sw_c_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_c_tn sw_c_t sw_c_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_c_tp sw_c_t sw_c_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_c_cn sw_c_c sw_c_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_c_cp sw_c_c sw_c_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_c_t sw_c_t c_x cap_cmim w=5.2u l=5.2u
 xc_sw_c_c sw_c_c c_pre cap_cmim w=5.2u l=5.2u
 xm_g3a_drv_n g3a sw_c_c cb_b cb_b sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_g3a_drv_p g3a sw_c_c boot_b boot_b sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_ref_b_tn ref_b_t ref_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_ref_b_tp ref_b_t ref_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_ref_b_cn ref_b_c ref_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_ref_b_cp ref_b_c ref_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_ref_b_tn ref_b_t ref_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_ref_b_tp ref_b_t ref_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_ref_b_cn ref_b_c ref_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_ref_b_cp ref_b_c ref_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_ref_b_t ref_b_t g4b cap_cmim w=5.2u l=5.2u
 xc_ref_b_c ref_b_c g4b_pre cap_cmim w=5.2u l=5.2u
 xm_refresh_b boot_b ref_b_c vdrv boot_b sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -24,8 +24,9 @@ xm_zero_diode zero_bias zero_bias vctl vctl sg13_lv_pmos w=8u l=1u as=2.72p ad=2
 * pi network
 xm_zero vctl zero_bias zero vctl sg13_lv_pmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u  $ sits at vds = 0, gm*r_z is about 1.2 at typ and scales with 1/w
 xc_int vctrl zero cap_cmim w=81.6u l=81.6u  $ c_i = 10 pf, to be trimmed with the converter
-* ripple capacitor: keeps the vco starvers' gate kicks off vctrl, its pole sits near twice f_sw
-xc_ripple vctrl vctl cap_cmim w=11.5u l=11.5u
+* ripple capacitor: its pole with the zero resistor sits near half of f_sw at every load, so
+* the output ripple no longer steers the clock within a period
+xc_ripple vctrl vctl cap_cmim w=25.8u l=25.8u  $ 1 pf
 
 * start preset
 * until the soft start is done vctrl is held at the gate of a copy of four starvers and the
