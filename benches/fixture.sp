@@ -13,11 +13,13 @@
 * every corner of convert, 2 ns did not.
 .param tmax=1n
 
-* expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it;
-* the corner is told by its supply, and only the start of a run depends on these
+* expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,
+* fitted to the period-averaged vctrl of settled runs at 10 to 100 ua (the vco gain falls
+* above 1 mhz); the corner is told by its supply, and only the start of a run depends on these
 .param f_per_ua={vdd < 1.17 ? (high_range > 0.5 ? 103k : 44k) : (vdd > 1.23 ? (high_range > 0.5 ? 42.6k : 23.2k) : (high_range > 0.5 ? 54k : 27.1k))}
 .param frequency_estimate={max(20k, load_ua * f_per_ua)}
-.param vctrl_estimate={vdd < 1.17 ? 0.8 - 0.066 * log10(frequency_estimate / 278e3) : (vdd > 1.23 ? 1.1 - 0.09 * log10(frequency_estimate / 481e3) : 0.9 - 0.074 * log10(frequency_estimate / 1.22e6))}
+.param decades={log10(frequency_estimate / 1e6)} above={max(decades, 0)}
+.param vctrl_estimate={vdd < 1.17 ? 0.7624 - 0.0614 * decades - 0.0232 * above * above : (vdd > 1.23 ? 1.067 - 0.0899 * decades - 0.0078 * above * above : 0.9035 - 0.075 * decades - 0.0127 * above * above)}
 
 * supplies through 1 ohm and 1 nh, one probe for each pin
 v_pin_vin supply vin_feed 0

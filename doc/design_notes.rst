@@ -35,8 +35,9 @@ full load, and the cost of a run grows with the number of periods it needs.
 Runs that followed the NaN into the driver with over-voltage probes found
 that the nodes thrown first are the stack midpoints of the NAND and AOI gates
 whose static input (lr, hr, en) is off, and the coupled latches with the
-large gate drivers behind them. The midpoints now carry 10 fF each and the
-latch devices are 0.5 um long. With the reduced VCO (see below) and these
+large gate drivers behind them. The midpoints now carry 10 fF each, and the
+latch devices were made 0.5 um long (they are 0.13 um long since the switch
+order was set, see domain latch overstress). With the reduced VCO (see below) and these
 changes, every ``convert`` run at the three corners completed with a 1 ns
 bound, which the benches use. The same six runs with a 2 ns bound, on a
 version with 1 um latch devices, stopped twice. The stop is rarer but not
@@ -86,7 +87,7 @@ At high frequency vctrl saw only the OTA output, the zero resistor and a few
 femtofarads of wire, while the gates of seven starving devices couple every
 ring edge into it. A 0.2 pF ripple capacitor from vctrl to vctl now holds the
 node; with the zero resistor it adds a pole that tracks f_sw at about twice
-its value, above the loop crossover.
+its value, above the loop crossover. It is now 1 pF (see loop settling below).
 
 Package inductance without decoupling
 -------------------------------------
@@ -231,24 +232,64 @@ README.
 Loop settling, droop and mismatch
 ---------------------------------
 
-The settled benches start from an estimate of vctrl and of the capacitor
-voltages, and the first periods after en disturb VOUT by up to 20 mV. The
-loop then settles with a slow integral tail: at the slow corner in the low
-range at 100 uA vctrl still moved 5.3 mV over the last eight of sixteen
-periods, and nine of the twelve 100 uA mismatch samples had not settled
-within sixteen periods, some with period averages stepping by up to 13 mV,
-since each sample's offset moves the settled point. The load step from 10 to
-100 uA drooped 130.1 mV at typical in the low range against 100 mV (with the
-start preset in place; the figure moves by tens of millivolts with the phase
-of the clock at the step). These are open. The large-signal behaviour of the
-PI network (see the control loop document) is the common cause to work on
-next, and the start of the benches with it.
+With the 0.2 pF ripple capacitor, several 100 uA runs never settled: at the
+slow corner in the low range vctrl still moved 5.3 mV over the last eight of
+sixteen periods, and nine of the twelve 100 uA mismatch samples had period
+averages stepping by up to 13 mV. Their clock periods showed the cause. At
+typical in the low range the nominal run settled to a steady 365 ns period,
+while sample 6 ran 249 to 435 ns in no fixed pattern and the slow-corner run
+194 to 267 ns. The pole of the ripple capacitor and the zero resistor sat
+near three times f_sw, so the proportional path passed the output ripple of
+each period to vctrl (about 40 mV of ripple, a gain near 1.2 and 32 mV of
+vctrl for each factor e of frequency) and the clock steered itself within
+each period. With 1 pF the pole sits near half of f_sw at every load. In
+scratch runs of the same benches the slow-corner run settled (0.57 mV error,
+period 221 ns) and five of the six low-range samples settled (0.41 to
+1.85 mV); the sixth still rang at half the switching frequency, decaying. With
+2 pF all the samples that completed settled, but the load step drooped
+212.8 mV at typical in the low range, against 137.6 mV with 1 pF and 130.1 mV
+with 0.2 pF, so the converter carries 1 pF.
 
-Refresh latch overstress at start-up
-------------------------------------
+The droop stays above the 100 mV limit. At 10 uA the half period is about
+1.85 us, longer than the 1 us load edge, so the droop is set by how soon the
+proportional path brings the next edge. In the 0.2 pF run the next edge came
+1.4 us after the last one, VOUT lost 0.25 V/us in the meantime, and the
+loop then ran in bursts for several microseconds (edges 0.9 us apart instead
+of the 0.37 us that 100 uA needs) while the 10 pF integrator moved vctrl
+down by one decade of frequency. A faster integral at large errors (a tail
+boost of the OTA) is the next candidate; it is not built.
+
+Domain latch overstress
+-----------------------
 
 The stress row reached 1.71 V (low range) and 1.78 V (high range) at the
 fast corner, on the drain-source pair of the PMOS of the refresh latch of
-domain A and of domain B, in the run from an empty converter. Review case 11
-(a bottom plate pulled below vss while its refresh latch is on) is the
-suspected cause and is open.
+domain A and of domain B. A trace of the stress bench showed that the peak
+comes in steady switching at 100 uA, at every phase start, and not from the
+start-up. Block runs of the tile and driver with ideal phases reproduced it
+(1.71 and 1.78 V) and listed the switch turn-on times. At phi1 in the low
+range S1A closed 0.14 ns ahead of S2A, lifted the floating bottom plate cb_a
+by 0.7 V in 0.15 ns (0.19 V above VOUT), and the held low node of the
+refresh latch, coupled to the static g4a and held only by a 0.5 um latch
+device, fell 0.5 V behind cb_a to the junction clamp. boot_a minus that
+node then stood across the off PMOS and the gate-source pair of the other
+PMOS. Every phase start had the same order: S3B ahead of S4B, S1B ahead of
+S2B, and in the high range S1A and S1B ahead of S2A and S2B and the PMOS half
+of S3A and S5 ahead of S4B, so both domains were thrown up and down at every
+edge. The same block run at typical reached 1.71 V in the high range.
+
+A capacitive latch cannot both follow a bottom-plate move and be flipped by
+an input edge of the same speed, since both act through the same capacitive
+divider and device current. The fix therefore sets the order. The top-plate
+and stitch switches turn on behind a delayed copy of their input (see the
+gate driver document, section Timing), S4B closes ahead of g2a, and the
+domain latch devices are 0.13 um long, so a held node follows a
+bottom-plate move made by a bottom-plate switch. Block runs then gave 1.45 V
+(fast, low range), 1.52 V (fast, high range), 1.54 V (typical, high range)
+and 1.56 V (slow, high range) on any terminal pair of the driver and tile.
+The stack nodes of the four new series devices carry 10 fF like the other
+stack nodes; without them ``convert`` at typical in the high range stopped
+on the NaN at 0.43 us. The efficiency at 50 uA in the low range went from
+74.0, 74.6 and 69.4 % to 73.5, 74.1 and 68.8 % (typical, slow, fast), the
+gate drive loss rising by about 0.3 uW.
+

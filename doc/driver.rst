@@ -137,14 +137,51 @@ Timing
 ------
 
 The VCO's non-overlap (1 to 3 ns) separates every pair of switches that must
-not conduct together. The coupled latch flips in about 0.1 ns and its
-inverter follows, so a domain edge and a plain edge differ by well under the
-dead time, and S2x closes no later than S1x, whose path has one more stage.
+not conduct together, and no turn-off edge is delayed. At each phase start
+the bottom-plate switches close first and the top-plate and stitch switches
+follow, so that a top plate never throws a floating bottom plate, and the
+domain that rides on it, faster than the domain latches can follow. S1A, S1B,
+the PMOS half of S3A and S5 turn on only when a delayed copy of their own
+input has also risen: the output stage of each driver pulls through a series
+device gated by two inverters, the first 1 um long (0.7 um for the PMOS half
+of S3A, 0.13 um for S5) and loaded by 20 fF. The low-range path of the g4b
+decode is wide, so that S4B closes ahead of g2a, which also closes S3B, and the
+low-range path of g4a is wide, so that S4A closes ahead of S3A. The
+turn-on times below come from block runs of the tile and driver with ideal
+phases at the 100 uA frequencies (time after the phase reaches mid-supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - fast corner (ns)
+     - slow corner (ns)
+   * - low range, phi1
+     - S4B 0.32, S2A 0.48, S3B 0.57, S1A 0.79
+     - S4B 0.47, S2A 0.85, S3B 1.02, S1A 1.09
+   * - low range, phi2
+     - S4A 0.26, S3A 0.52, S2B 0.77, S1B 1.12
+     - S4A 0.38, S3A 0.96, S2B 1.21, S1B 1.61
+   * - high range, phi1
+     - S2A (PMOS half) 0.30, S2B 0.55, S1A 0.78, S1B 0.99
+     - S2A (PMOS half) 0.43, S2B 0.94, S1A 1.10, S1B 1.45
+   * - high range, phi2
+     - S4B 0.48, S5 0.69, S3A (PMOS half) 0.72
+     - S4B 0.78, S3A (PMOS half) 1.04, S5 1.22
+
+The domain latch devices are 0.13 um long, so a held node follows a move of
+its bottom plate of up to 0.8 V. Such a latch flips only on a sharp input
+edge, so every edge that reaches a coupling capacitor is made sharp: en and
+the soft-start ramp enter through Schmitt triggers, which makes the range
+change at ``soft_done`` a fast edge on lr and hr, and the pull-up stacks of
+the g4a and g4b decode are twice the width of the other gates, so the edge
+that en gives the refresh latches is as fast as a phase edge.
 
 Device count
 ------------
 
-89 MOS in the vdrv domain (buffers, decode, plain drivers, soft start) and
-28 in the two domains (five latches of four, three output inverters, two
-refresh switches), 117 in all against 316 in the first cut, with ten 40 fF
-coupling capacitors, two bootstrap capacitors and the ramp capacitor.
+117 MOS in the vdrv domain (buffers and Schmitt inputs, decode, plain
+drivers, four turn-on delays, soft start) and 28 in the two domains (five
+latches of four, three output inverters, two refresh switches), 145 in all
+against 316 in the first cut, with ten 40 fF coupling capacitors, two
+bootstrap capacitors, the ramp capacitor and four 20 fF delay capacitors.

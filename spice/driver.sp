@@ -8,8 +8,13 @@ xm_hr_nand_pa lr high_range vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0
 xm_hr_nand_pb lr soft_done vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_hr_buf_n hr lr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_hr_buf_p hr lr vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_en_inv_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_en_inv_p enb en vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* schmitt input, so a slow en still gives the refresh latches a sharp edge to flip on
+xm_en_in_n1 en_in_ns en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_en_in_n2 enb en en_in_ns vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_en_in_nf vdrv enb en_in_ns vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_en_in_p1 en_in_ps en vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_en_in_p2 enb en en_in_ps vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_en_in_pf vss enb en_in_ps vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_p1_inv_n p1b phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_p1_inv_p p1b phi1 vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_p2_inv_n p2b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -57,8 +62,13 @@ xm_soft_charge soft enb vdrv vdrv sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p
 xm_soft_reset soft enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc_soft soft vss cap_cmim w=36.5u l=36.5u  $ 2 pf
 xm_soft_low soft_low soft vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xm_soft_inv_n soft_b soft vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_soft_inv_p soft_b soft vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* schmitt on the ramp, so the range change at soft_done flips the domain latches with a sharp edge
+xm_soft_in_n1 soft_in_ns soft vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_soft_in_n2 soft_b soft soft_in_ns vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_soft_in_nf vdrv soft_b soft_in_ns vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_soft_in_p1 soft_in_ps soft vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_soft_in_p2 soft_b soft soft_in_ps vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_soft_in_pf vss soft_b soft_in_ps vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_soft_buf_n soft_done soft_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_soft_buf_p soft_done soft_b vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -88,25 +98,26 @@ xm_g3ap_drv_p g3ap g3ap_x vdrv vdrv sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p 
 
 * bottom plates to vss
 * closed while en is low, so both plates rest at vss and both domains stay refreshed
-xm_g4a_aoi_n1 g4a_pre lr g4a_aoi_s vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_g4a_aoi_n2 g4a_aoi_s phi2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wide low-range path, so s4a closes before s3a
+xm_g4a_aoi_n1 g4a_pre lr g4a_aoi_s vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_g4a_aoi_n2 g4a_aoi_s phi2 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g4a_aoi_n3 g4a_pre enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_g4a_aoi_p1 g4a_aoi_m lr vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g4a_aoi_p2 g4a_aoi_m phi2 vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xm_g4a_aoi_p3 g4a_pre enb g4a_aoi_m vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_g4a_aoi_p1 g4a_aoi_m lr vdrv vdrv sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xm_g4a_aoi_p2 g4a_aoi_m phi2 vdrv vdrv sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xm_g4a_aoi_p3 g4a_pre enb g4a_aoi_m vdrv sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xm_g4a_drv_n g4a g4a_pre vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_g4a_drv_p g4a g4a_pre vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_g4a_drv_p g4a g4a_pre vdrv vdrv sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 * wider low-range path, so s4b closes before g2a, which also closes s3b
 xm_g4b_aoi_n1 g4b_pre lr g4b_aoi_s1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g4b_aoi_n2 g4b_aoi_s1 phi1 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g4b_aoi_n3 g4b_pre hr g4b_aoi_s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g4b_aoi_n4 g4b_aoi_s2 phi2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g4b_aoi_n5 g4b_pre enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_g4b_aoi_p1 g4b_aoi_m1 lr vdrv vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xm_g4b_aoi_p2 g4b_aoi_m1 phi1 vdrv vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xm_g4b_aoi_p3 g4b_aoi_m2 hr g4b_aoi_m1 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xm_g4b_aoi_p4 g4b_aoi_m2 phi2 g4b_aoi_m1 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-xm_g4b_aoi_p5 g4b_pre enb g4b_aoi_m2 vdrv sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xm_g4b_aoi_p1 g4b_aoi_m1 lr vdrv vdrv sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+xm_g4b_aoi_p2 g4b_aoi_m1 phi1 vdrv vdrv sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+xm_g4b_aoi_p3 g4b_aoi_m2 hr g4b_aoi_m1 vdrv sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+xm_g4b_aoi_p4 g4b_aoi_m2 phi2 g4b_aoi_m1 vdrv sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
+xm_g4b_aoi_p5 g4b_pre enb g4b_aoi_m2 vdrv sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 xm_g4b_drv_n g4b g4b_pre vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g4b_drv_p g4b g4b_pre vdrv vdrv sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
@@ -165,12 +176,14 @@ xc_g5_on g5_on vdrv cap_cmim w=2.6u l=2.6u
 * module a floating domain, low range only
 * a latch is flipped through its coupling capacitors by each edge of its input pair, and a move
 * of cb_a pulls both nodes alike. nmos bodies sit at cb_a in an isolated p-well.
-* the latch devices are short, so a held node follows a bottom-plate move within its rails
+* the refresh latches and the s3a latch hold their state while their bottom plate moves, so
+* their devices are short and a held node follows the move within its rails. the s2a and s2b
+* latches keep 0.5 um devices, whose slower regeneration made the transient stop rarer.
 xc_boot_a boot_a cb_a cap_cmim w=36.5u l=36.5u  $ 2 pf, so the gates of s2a and s3b take under 5 % of the boot voltage
-xm_sw_a_tn sw_a_t sw_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_a_tp sw_a_t sw_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_sw_a_cn sw_a_c sw_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_a_cp sw_a_c sw_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_a_tn sw_a_t sw_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_a_tp sw_a_t sw_a_c boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_a_cn sw_a_c sw_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_a_cp sw_a_c sw_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_a_t sw_a_t a_x cap_cmim w=5.2u l=5.2u  $ 40 ff, several times the latch node, so an edge kicks the nodes apart by most of vdrv
 xc_sw_a_c sw_a_c a_pre cap_cmim w=5.2u l=5.2u
 xm_g2a_drv_n g2a sw_a_c cb_a cb_a sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -186,10 +199,10 @@ xm_refresh_a boot_a ref_a_c vdrv boot_a sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.
 
 * module b floating domain
 xc_boot_b boot_b cb_b cap_cmim w=36.5u l=36.5u
-xm_sw_b_tn sw_b_t sw_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_b_tp sw_b_t sw_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm_sw_b_cn sw_b_c sw_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm_sw_b_cp sw_b_c sw_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_b_tn sw_b_t sw_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_b_tp sw_b_t sw_b_c boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_b_cn sw_b_c sw_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_sw_b_cp sw_b_c sw_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_b_t sw_b_t g1b_x cap_cmim w=5.2u l=5.2u
 xc_sw_b_c sw_b_c g1b_pre cap_cmim w=5.2u l=5.2u
 xm_g2b_drv_n g2b sw_b_c cb_b cb_b sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
