@@ -10,7 +10,8 @@
 
 * a step that lands on a clock edge lets newton carry the edge through many gates at once,
 * and the psp devices return nan at the high-impedance nodes it throws far off. 1 ns ran
-* every corner of convert, 2 ns did not.
+* every corner of convert with the first leaner driver, 2 ns did not. the settled benches at
+* 50 ua and above take 0.5 ns (settled.sp).
 .param tmax=1n
 
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,

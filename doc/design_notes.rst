@@ -54,6 +54,16 @@ which completes with 1 fF. The stops move with the per-net capacitance
 rather than going away, so the benches keep 1 fF, and a run that stops is
 recorded with its cost.
 
+With the switch order of the present driver (see domain latch overstress)
+``convert`` at typical in the low range stopped at 2.7 us and the 100 uA runs
+of ``reg`` and ``ripple`` at typical and fast in the low range stopped within
+the first 1.6 us, all with the 1 ns bound. With a 0.5 ns bound all of them
+finished, at about a third more CPU time, since a run at 50 uA and above is
+mostly clock edges. The benches that start settled at 50 uA and above
+(``convert``, ``efficiency``, ``ripple``, and ``reg`` and ``stability`` at
+100 uA) therefore take 0.5 ns, and the longer benches keep 1 ns, where the
+bound would cost up to twice the time.
+
 VCO started from its symmetric point
 ------------------------------------
 
@@ -213,7 +223,8 @@ drain-source voltage, whose current saturates at about 0.44 itrack once the
 voltage across it passes a few U_T, while the OTA can deliver the whole
 itrack, so the rest charges the ripple capacitor at about 0.56 V per clock
 period. The load step relies on the same slew for its quick response, so the
-ripple capacitor was not enlarged.
+ripple capacitor was not enlarged then. It was enlarged later to 1 pF for the
+settling of the loop at 100 uA (see loop settling, droop and mismatch).
 
 The start is now held at a preset (see the control loop document, section
 Start). Until the soft start is done, vctrl is held at the gate of a copy of
@@ -267,29 +278,44 @@ fast corner, on the drain-source pair of the PMOS of the refresh latch of
 domain A and of domain B. A trace of the stress bench showed that the peak
 comes in steady switching at 100 uA, at every phase start, and not from the
 start-up. Block runs of the tile and driver with ideal phases reproduced it
-(1.71 and 1.78 V) and listed the switch turn-on times. At phi1 in the low
-range S1A closed 0.14 ns ahead of S2A, lifted the floating bottom plate cb_a
-by 0.7 V in 0.15 ns (0.19 V above VOUT), and the held low node of the
-refresh latch, coupled to the static g4a and held only by a 0.5 um latch
-device, fell 0.5 V behind cb_a to the junction clamp. boot_a minus that
-node then stood across the off PMOS and the gate-source pair of the other
-PMOS. Every phase start had the same order: S3B ahead of S4B, S1B ahead of
-S2B, and in the high range S1A and S1B ahead of S2A and S2B and the PMOS half
-of S3A and S5 ahead of S4B, so both domains were thrown up and down at every
-edge. The same block run at typical reached 1.71 V in the high range.
+(1.71 and 1.78 V, and 1.71 V at typical in the high range) and listed the
+switch turn-on times. At phi1 in the low range S1A closed 0.14 ns ahead of
+S2A, lifted the floating bottom plate cb_a by 0.7 V in 0.15 ns (0.19 V above
+VOUT), and the held low node of the refresh latch, coupled to the static g4a
+and held only by a 0.5 um latch device, fell 0.5 V behind cb_a to the
+junction clamp. boot_a minus that node then stood across the off PMOS and
+the gate-source pair of the other PMOS. Every phase start had the same
+order: S3B ahead of S4B, S1B ahead of S2B, and in the high range S1A and S1B
+ahead of S2A and S2B, and the PMOS half of S3A and S5 ahead of S4B, so both
+domains were thrown up and down at every edge.
 
-A capacitive latch cannot both follow a bottom-plate move and be flipped by
-an input edge of the same speed, since both act through the same capacitive
-divider and device current. The fix therefore sets the order. The top-plate
-and stitch switches turn on behind a delayed copy of their input (see the
-gate driver document, section Timing), S4B closes ahead of g2a, and the
-domain latch devices are 0.13 um long, so a held node follows a
-bottom-plate move made by a bottom-plate switch. Block runs then gave 1.45 V
-(fast, low range), 1.52 V (fast, high range), 1.54 V (typical, high range)
-and 1.56 V (slow, high range) on any terminal pair of the driver and tile.
-The stack nodes of the four new series devices carry 10 fF like the other
-stack nodes; without them ``convert`` at typical in the high range stopped
-on the NaN at 0.43 us. The efficiency at 50 uA in the low range went from
-74.0, 74.6 and 69.4 % to 73.5, 74.1 and 68.8 % (typical, slow, fast), the
-gate drive loss rising by about 0.3 uW.
+A capacitive latch cannot both follow a fast bottom-plate move and be
+flipped by an input edge of the same speed, since both act through the same
+capacitive divider and device current. The fix sets the order and shortens
+only the latches that hold a state while their plate moves. Attempts, in
+block runs at the fast corner:
+
+1. Top-plate and stitch switches behind a delayed turn-on, with every domain
+   latch at 0.5 um: 1.54 V (low range) and 1.67 V (high range), the S2B
+   move of 0.7 V still too fast for the refresh latch of domain B.
+2. The same with a weaker pull-up in the domain inverters of S2A and S2B,
+   to slow their turn-on: 1.62 V, and 1.69 to 1.78 V when weakened further,
+   because S2B then closed after S1B again.
+3. The delayed turn-on with every domain latch at 0.13 um: 1.45 to 1.56 V at
+   every corner. The review of this cut (design review, switch order review)
+   found latches that missed slow range and en edges, and in a converter
+   sign-off run of it five of the six ``step`` runs stopped on the NaN (the
+   sixth had not finished when the run was stopped).
+
+The converter carries the third attempt with the S2A and S2B latches back at
+0.5 um, since they flip at every edge of their own phase, and with sharp
+edges into the short latches: Schmitt triggers on en and on the soft-start
+ramp, and pull-up stacks of twice the width in the g4a and g4b decode. The
+low-range path of g4a is wide so that S4A leads S3A. Block runs gave at most
+1.45 V (low range) and 1.54 V (high range) at every corner, and 1.57 V in an
+empty start with the driver's own soft start at the fast corner. The stack
+nodes of the four new series devices carry 10 fF like the other stack
+nodes; without them ``convert`` at typical in the high range stopped on the
+NaN at 0.43 us. The driver has 145 MOS.
+
 

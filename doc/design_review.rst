@@ -99,9 +99,12 @@ Second review
        sources sit at VOUT near 0 V. A bench that starts settled reports
        only about 1.26 V.
      - high
-     - The driver delays every plain turn-on edge behind the level
-       shifter, so S2x closes no later than S1x. The stress bench ramps the
-       supply with en low and enables into an empty converter.
+     - The first and second drivers relied on the level shifter being
+       fast, which block runs later showed false (S1A led S2A by 0.14 ns at
+       the fast corner, case 11). The top-plate and stitch switches now
+       turn on behind a delayed copy of their input, so S2x closes first
+       (see the gate driver document, section Timing). The stress bench
+       ramps the supply with en low and enables into an empty converter.
      - ``stress``, both ranges, fast corner
    * - 8
      - Benches that start at the answer and measure at once under-report
@@ -172,10 +175,14 @@ powers up in its defined state with en low, and that no terminal pair passes
        junction clamps cut the latch difference to 0.45 V (slow), and a
        refresh during the undershoot leaves 1.96 V across domain B (fast).
      - medium
-     - Expected to go with the cause of case 10. Not closed: the stress runs
-       at the fast corner reached 1.71 V (domain A) and 1.78 V (domain B,
-       high range) on the drain-source pair of a refresh-latch PMOS.
-     - ``stress`` at fast
+     - The cause was wider than start-up. At every phase start a top-plate
+       switch closed ahead of the bottom-plate switch and threw the
+       floating plate and its domain by up to 0.8 V in 0.15 ns, and a held
+       latch node fell 0.5 V behind to its junction clamp (1.71 V low range,
+       1.78 V high range, fast corner). The switch order is now set in the
+       driver and the held latches have 0.13 um devices (see the design
+       notes, domain latch overstress, and the switch order review below).
+     - ``stress`` at fast, both ranges; block runs of the tile and driver
    * - 12
      - Bootstrap droop. At the end of a conduction phase the domain holds
        0.97 V (slow) and 1.05 V (fast) with 1 pF and the gates of S2A and
@@ -264,3 +271,65 @@ read the converter's ``startup`` run at typical.
        clock stopped until soft_done over a charged VOUT is the candidate
        fix.
      - not run (no bench toggles en over a charged VOUT)
+
+Switch order review
+-------------------
+
+The switch order and the shorter latch devices (design notes, domain latch
+overstress) were reviewed in their first cut, which had 0.13 um devices in
+every domain latch, by a reader who had no part in the change. The reader
+used block runs of the tile and driver with ideal phases, with the driver's
+own soft start, and with en, soft_done and the first phase moved against each
+other. Dead time with 1.0 and 1.8 ns gaps, the order after the soft start,
+the new series devices and delay nodes (1.40 V at most), the domain droop
+over a 40 us period and the unrefreshed domain A in the high range were
+found sound. The faults found are below. The runs named under the fix were
+made on the converter's present driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The range change at soft_done arrives as a slow edge (56 ns on
+       soft_done, 4.1 ns on lr) inside phi1 at the fast corner. A latch with
+       0.13 um devices was kicked only part of the way and fell back, so
+       S2A and S3B stayed closed in the 3:2 configuration, VOUT rose to
+       1.0 V and S3B saw 1.86 V. Slow edges inside phi2 left S2B and S4B
+       closed together for 22.6 ns.
+     - high
+     - The soft-start ramp enters through a Schmitt trigger, so lr and hr
+       change with a sharp edge, and the S2A and S2B latches keep 0.5 um
+       devices.
+     - block run of an empty start with the driver's own soft start, fast
+       corner: S2A off after the change, at most 1.57 V (high range) and
+       1.52 V (low range)
+   * - 20
+     - When the first phi1 came 1.5 ns or more after en (fast corner), the
+       domain B refresh latch was left at mid-rail by the slow edge that en
+       gives the g4b decode, and the phi1 kick then drove it past its rails
+       (1.69 to 1.82 V). The VCO gives phi1 0.3 ns after en.
+     - medium
+     - en enters through a Schmitt trigger, and the pull-up stacks of the
+       g4a and g4b decode are twice as wide.
+     - block runs with phi1 2, 3 and 5 ns after en, fast corner: 1.42 V
+   * - 21
+     - During the empty start at the fast corner S3A closed before S4A at
+       8 of 100 phi2 edges (worst by 19 ps). No terminal pair passed 1.6 V.
+     - low
+     - The low-range path of the g4a decode is wide, as for g4b.
+     - block runs in steady switching: S4A leads S3A by 0.26 ns (fast) and
+       0.57 ns (slow)
+   * - 22
+     - A range change in the middle of phi2 closes S4B before S2B opens
+       (0.15 ns, 2 mA, 0.21 pC at the fast corner). The earlier driver had
+       the same path.
+     - low
+     - None. The range changes once, at the end of the soft start, and
+       the charge is small.
+     - review block run only

@@ -148,7 +148,7 @@ of S3A, 0.13 um for S5) and loaded by 20 fF. The low-range path of the g4b
 decode is wide, so that S4B closes ahead of g2a, which also closes S3B, and the
 low-range path of g4a is wide, so that S4A closes ahead of S3A. The
 turn-on times below come from block runs of the tile and driver with ideal
-phases at the 100 uA frequencies (time after the phase reaches mid-supply).
+phases at the 100 uA frequencies (time after the phase starts to rise).
 
 .. list-table::
    :header-rows: 1
@@ -157,25 +157,28 @@ phases at the 100 uA frequencies (time after the phase reaches mid-supply).
      - fast corner (ns)
      - slow corner (ns)
    * - low range, phi1
-     - S4B 0.32, S2A 0.48, S3B 0.57, S1A 0.79
-     - S4B 0.47, S2A 0.85, S3B 1.02, S1A 1.09
+     - S4B 0.32, S2A 0.40, S3B 0.51, S1A 0.79
+     - S4B 0.47, S2A 0.75, S3B 0.96, S1A 1.12
    * - low range, phi2
-     - S4A 0.26, S3A 0.52, S2B 0.77, S1B 1.12
-     - S4A 0.38, S3A 0.96, S2B 1.21, S1B 1.61
+     - S4A 0.26, S3A 0.52, S2B 0.56, S1B 1.05
+     - S4A 0.38, S3A 0.95, S2B 0.98, S1B 1.54
    * - high range, phi1
-     - S2A (PMOS half) 0.30, S2B 0.55, S1A 0.78, S1B 0.99
-     - S2A (PMOS half) 0.43, S2B 0.94, S1A 1.10, S1B 1.45
+     - S2A (PMOS half) 0.30, S2B 0.40, S1A 0.78, S1B 0.96
+     - S2A (PMOS half) 0.43, S2B 0.76, S1A 1.09, S1B 1.39
    * - high range, phi2
      - S4B 0.48, S5 0.69, S3A (PMOS half) 0.72
      - S4B 0.78, S3A (PMOS half) 1.04, S5 1.22
 
-The domain latch devices are 0.13 um long, so a held node follows a move of
-its bottom plate of up to 0.8 V. Such a latch flips only on a sharp input
-edge, so every edge that reaches a coupling capacitor is made sharp: en and
-the soft-start ramp enter through Schmitt triggers, which makes the range
-change at ``soft_done`` a fast edge on lr and hr, and the pull-up stacks of
-the g4a and g4b decode are twice the width of the other gates, so the edge
-that en gives the refresh latches is as fast as a phase edge.
+The refresh latches and the latch of S3A hold their state while their bottom
+plate moves (the S3A latch through the whole high range), so their devices
+are 0.13 um long and a held node follows a move of up to 0.8 V. The latches
+of S2A and S2B flip at every edge of their own phase and keep 0.5 um
+devices. A short latch flips only on a sharp input edge, so every edge that
+reaches its coupling capacitors is made sharp: en and the soft-start ramp
+enter through Schmitt triggers, which makes the range change at
+``soft_done`` a fast edge on lr and hr, and the pull-up stacks of the g4a and
+g4b decode are twice the width of the other gates, so the edge that en gives
+the refresh latches is as fast as a phase edge.
 
 Device count
 ------------

@@ -17,7 +17,7 @@ proportional gain and the zero follow the switching frequency at every load.
    * - integrating capacitor (vctrl to zero)
      - 10 pF
    * - ripple capacitor (vctrl to vctl)
-     - 0.2 pF
+     - 1 pF, a pole near half of f_sw with the zero resistor
    * - proportional gain gm R_z
      - about 1.2
    * - itrack
@@ -31,9 +31,9 @@ Large signals
 The zero device is in weak inversion, so its current saturates at about
 0.44 itrack once a few U_T stand across it. A saturated OTA delivers the
 whole itrack, and the rest charges the ripple capacitor, which by hand
-calculation moves vctrl by about 0.5 V in one clock period. The load step
-needs this quick slew, since the frequency must rise tenfold within about a
-microsecond. The same slew
+calculation moves vctrl by about 0.1 V in one clock period (0.5 V with the
+0.2 pF of the previous revision). The load step needs a quick slew, since the
+frequency must rise tenfold within about a microsecond. A fast slew
 lets a large error run the VCO away to the top of its range, and a large
 overshoot then drives vctrl to vctl, where the ring stops and the tail falls
 to its floor. A stack of three zero devices, which stays linear up to the

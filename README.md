@@ -99,11 +99,11 @@ same run.
 | Block | MOS before | MOS now | Notes |
 |---|---|---|---|
 | tile | 13 | 13 | S4A and S4B widened from 8 to 32 um |
-| driver | 316 | 117 | coupled latches, soft start, 2:1 start in either range |
+| driver | 316 | 145 | coupled latches, soft start, 2:1 start in either range, turn-on order, Schmitt inputs |
 | vco | 82 | 60 | single tails, hysteretic squaring, one-stage dead time, itrack limit |
 | ota | 13 | 21 | start preset: three switches, a replica of four starvers, its mirror and enable, an inverter |
 | bias | 18 | 18 | |
-| converter | 442 | 229 | |
+| converter | 442 | 257 | |
 
 ## Simulation cost
 
