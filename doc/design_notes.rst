@@ -36,9 +36,9 @@ Runs that followed the NaN into the driver with over-voltage probes found
 that the nodes thrown first are the stack midpoints of the NAND and AOI gates
 whose static input (lr, hr, en) is off, and the coupled latches with the
 large gate drivers behind them. The midpoints now carry 10 fF each, and the
-latch devices were made 0.5 um long (they are 0.13 um long since the switch
-order was set, see domain latch overstress). With the reduced VCO (see below) and these
-changes, every ``convert`` run at the three corners completed with a 1 ns
+latch devices were made 0.5 um long (the refresh latches and the S3A latch
+are 0.13 um long since the switch order was set, see domain latch
+overstress). With the reduced VCO (see below) and these changes, every ``convert`` run at the three corners completed with a 1 ns
 bound, which the benches use. The same six runs with a 2 ns bound, on a
 version with 1 um latch devices, stopped twice. The stop is rarer but not
 gone. With the start preset in the OTA, the sign-off run with 1 fF on every
@@ -259,7 +259,11 @@ period 221 ns) and five of the six low-range samples settled (0.41 to
 1.85 mV); the sixth still rang at half the switching frequency, decaying. With
 2 pF all the samples that completed settled, but the load step drooped
 212.8 mV at typical in the low range, against 137.6 mV with 1 pF and 130.1 mV
-with 0.2 pF, so the converter carries 1 pF.
+with 0.2 pF, so the converter carries 1 pF. In the sign-off run of the present
+revision (the switch order of the driver and a 0.5 ns bound for these runs)
+the 100 uA runs settled at every corner, and 9 of the 12 mismatch samples
+settled (0.13 to 4.12 mV); sample 1 in the low range was still stepping by
+1.23 mV, and sample 5 stopped on the NaN in both ranges.
 
 The droop stays above the 100 mV limit. At 10 uA the half period is about
 1.85 us, longer than the 1 us load edge, so the droop is set by how soon the
@@ -312,7 +316,7 @@ The converter carries the third attempt with the S2A and S2B latches back at
 edges into the short latches: Schmitt triggers on en and on the soft-start
 ramp, and pull-up stacks of twice the width in the g4a and g4b decode. The
 low-range path of g4a is wide so that S4A leads S3A. Block runs gave at most
-1.45 V (low range) and 1.54 V (high range) at every corner, and 1.57 V in an
+1.47 V (low range) and 1.54 V (high range) at every corner, and 1.57 V in an
 empty start with the driver's own soft start at the fast corner. The stack
 nodes of the four new series devices carry 10 fF like the other stack
 nodes; without them ``convert`` at typical in the high range stopped on the

@@ -30,69 +30,75 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 ## Status
 
 All five blocks are at their second cut, and the whole converter regulates at
-50 uA in both ranges at the typical, slow and fast corners. The driver has 117
-MOS and the converter 229, so a run needs a 1 ns step bound and a settled run
-at 50 to 100 uA costs two to four CPU minutes. A cold start now holds the loop
-at a start point until the soft start is done (see the control loop document).
-Before that the clock stalled after the cold starts at typical and slow; now
-the three start-up runs that finished (typical in both ranges, fast in the low
-range) settled within 15 us, and the other three stopped on the NaN. The
-loop's large-signal behaviour (a saturated OTA slews vctrl on the 0.2 pF
-ripple capacitor) still leaves the load step's droop above 100 mV, a slow
-integral tail at the slow corner and in the mismatch samples, and open
-start-up cases at light load and over a charged VOUT. About one converter run
-in ten stops on the OSDI NaN at the 1 ns bound. The light-load points (1 uA
-and no load) need hours and run outside CI through `make light`. Everything
-unmet stands in `signoff/pending` with its reason. Nothing is drawn.
+50 uA in both ranges at the typical, slow and fast corners. The driver has 145
+MOS and the converter 257. The driver now sets the order in which the switches
+close at each phase start (bottom plates first) and keeps the latches that
+hold a state through a bottom-plate move short, which took the worst terminal
+pair in block runs of the tile and driver from 1.71 and 1.78 V to 1.45 and
+1.54 V at the fast corner (1.47 V at typical in the low range) (see the design notes, domain latch overstress).
+The ripple capacitor of the loop is 1 pF, so the clock no longer steers
+itself within a period at 100 uA, the 100 uA runs settle at every corner and
+the ripple row is met (46.6 mV at the fast corner). A cold start holds the loop at a start point
+until the soft start is done (see the control loop document). The load step's
+droop is still above 100 mV, and open start-up cases remain at light load and
+over a charged VOUT. Runs still stop on the OSDI NaN: the settled benches at 50
+uA and above take a 0.5 ns step bound, under which the runs of the rows that
+must be met finish, and the longer benches keep 1 ns and lose some corners to
+the NaN. The light-load points (1 uA and no load) need hours and run outside
+CI through `make light`. Everything unmet stands in `signoff/pending` with its
+reason. Nothing is drawn.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit ec6613f with nothing
+`.ci/run` with an empty HOME in a clean clone of commit 7252023 with nothing
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
 `spice/labile_tile.sp`). This README and `signoff/pending` were written after
-that run; no circuit, bench or script changed after it. A second `.ci/run`,
-of commit 3febb83 (the same circuits, benches and configuration, with only
-documents changed), gave the same outcome in every one of its 88 runs. No
-layout is
+that run; no circuit, bench or script changed after it. No layout is
 extracted and the model is not built. Each cell gives the low range, then the
 high range, where the row has both. The margin is the worst figure's distance
 to the limit.
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 0.13 / 1.69 mV | | | 23.3 mV | met |
-| function_corners | 25 mV | 0.13 / 1.69 mV | 0.06 / 1.91 mV | 1.17 / 2.95 mV | 22.0 mV | met |
-| vout_error, 100 uA | 25 mV | 0.27 / 1.74 mV | not settled / 2.15 mV | 1.46 / 3.13 mV | 21.9 mV | pending |
-| vout_error, 10 uA | 25 mV | 0.89 / 1.54 mV | 0.35 / 1.19 mV | NaN stop / 3.04 mV | 22.0 mV | pending |
-| vout_error, 1 uA | 25 mV | stopped after 10 us | stopped after 10 us | stopped after 10 us | | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 1 of 6 settled (0.03 mV) / 2 of 6 (2.35, 2.90 mV) | | | | pending |
-| vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 10 us | | | | pending (tool) |
-| efficiency (low range, 50 uA) | at least 55 % | 74.0 % | 74.6 % | 69.4 % | 14.4 % | met |
-| efficiency_stretch | at least 70 % | 74.0 % | | | 4.0 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.17, 0.43, 1.67, 1.50 uW | 3.89, 0.63, 2.30, 1.70 uW | 6.81, 0.40, 1.91, 1.94 uW | | recorded |
-| quiescent | 3 uA | stopped after 10 us | | | | pending (tool) |
-| ripple (100 uA) | 50 mV | 38.9 / 23.6 mV | not settled / 11.2 mV | 49.8 / 34.3 mV | 0.2 mV | pending |
-| step_droop | 100 mV | 130.1 / 94.6 mV | NaN stop / 48.6 mV | NaN stop / 97.1 mV | -30.1 mV | pending |
-| step_recovery | 10 us | 3.7 / 1.4 us | NaN stop / 1.0 us | NaN stop / 1.6 us | 6.3 us | pending (tool) |
-| startup | 50 us | 14.6 / 13.3 us | NaN stop / NaN stop | 14.9 us / NaN stop | 35.1 us | pending (tool) |
-| stability, 100 uA | 25 % | NaN stop / 0.23 % | NaN stop / 0.48 % | 0.08 / 0.06 % | 24.5 % | pending (tool) |
-| stability, 1 uA | 25 % | stopped after 10 us | stopped after 10 us | stopped after 10 us | | pending (tool) |
+| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.63 mV | | | 22.4 mV | met |
+| function_corners | 25 mV | 1.15 / 2.63 mV | 0.85 / 2.73 mV | 1.76 / 3.40 mV | 21.6 mV | met |
+| vout_error, 100 uA | 25 mV | 1.49 / 3.41 mV | 1.37 / 3.85 mV | 2.14 / 4.14 mV | 20.9 mV | pending |
+| vout_error, 10 uA | 25 mV | 0.92 / 1.89 mV | NaN stop / 1.41 mV | 1.45 / 2.64 mV | 22.4 mV | pending |
+| vout_error, 1 uA | 25 mV | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 4 of 6 (0.13 to 2.33 mV) / 5 of 6 (2.04 to 4.12 mV) | | | 20.9 mV | pending |
+| vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 2 us | | | | pending (tool) |
+| efficiency (low range, 50 uA) | at least 55 % | 73.6 % | 74.2 % | 68.8 % | 13.8 % | met |
+| efficiency_stretch | at least 70 % | 73.6 % | | | 3.6 % | met (stretch) |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.14, 0.40, 1.91, 1.55 uW | 3.80, 0.59, 2.59, 1.74 uW | 6.81, 0.38, 2.19, 2.01 uW | | recorded |
+| quiescent | 3 uA | stopped after 2 us | | | | pending (tool) |
+| ripple (100 uA) | 50 mV | 33.7 / 22.3 mV | 21.2 / 10.8 mV | 46.6 / 33.5 mV | 3.4 mV | met |
+| step_droop | 100 mV | NaN stop / 80.0 mV | NaN stop / NaN stop | NaN stop / 141.7 mV | -41.7 mV | pending |
+| step_recovery | 10 us | NaN stop / 2.6 us | NaN stop / NaN stop | NaN stop / 3.0 us | 7.0 us | pending (tool) |
+| startup | 50 us | 16.0 us / NaN stop | NaN stop / NaN stop | NaN stop / time-out | 34.0 us | pending (tool) |
+| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.37 / 0.55 % | 0.08 / 0.05 % | 24.5 % | pending (tool) |
+| stability, 1 uA | 25 % | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
-| stress (own row, fast only) | 1.6 V | | | 1.71 / 1.78 V | -0.18 V | pending |
+| stress (own row, fast only) | 1.6 V | | | NaN stop / NaN stop | | pending (tool) |
 | model_agreement | 10 mV | no model | | | | pending |
 
 "NaN stop" is a run that ngspice ended with "timestep too small" on the OSDI
-NaN (see the design notes): 8 of the 85 converter runs of this sign-off run.
-"Not settled" is a run that the measurement refused because VOUT or vctrl
-was still moving over its last eight periods. The step droop depends on
-where in the clock period the load step lands; a scratch run of the same
-bench with a 16-period lead-in, on a variant with a 3 nA OTA floor, gave
-111.9 mV at typical in the low range. The planted fault
-(`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) is caught by function_typ: 42.1 and 46.5 mV against 25 mV in the
-same run.
+NaN (see the design notes): 13 of the 85 converter runs of this sign-off run,
+eleven at the 1 ns bound and sample 5 of the mismatch runs in both ranges at
+0.5 ns, while every other run at the 0.5 ns bound finished. The start-up run
+at the fast corner in the high range was stopped by the bench's 20-minute
+time-out. "Not settled" is a run that the measurement
+refused because VOUT or vctrl was still moving over its last eight periods
+(sample 1 of the low-range mismatch runs). The stress runs from empty both
+stopped during the soft start, so the stress row has no converter figure on
+this revision; block runs of the tile and driver with ideal phases gave at
+most 1.47 V (low range) and 1.54 V (high range) at every corner and 1.57 V
+in an empty start at the fast corner (see the design notes, domain latch
+overstress). The step droop depends on where in the clock period the load
+step lands. The planted fault (`tests/faults/narrow_input.patch`, the OTA's
+vout-side input device drawn at half width) is caught by function_typ:
+42.4 and 46.5 mV against 25 mV in the same run.
 
 ## Device count
 
@@ -107,9 +113,11 @@ same run.
 
 ## Simulation cost
 
-Every converter run uses a 1 ns step bound, 1 fF and 1 Tohm on every net, gear
-integration and reltol 1e-4 (`signoff/labile_tile.toml`, `benches/fixture.sp`).
-A time point of the 229-MOS converter costs 5 to 10 ms, and each clock edge
+Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
+reltol 1e-4 (`signoff/labile_tile.toml`), and a 1 ns step bound, or 0.5 ns in
+the benches that start settled at 50 uA and above (`benches/fixture.sp`,
+`benches/settled.sp`). A time point of the 257-MOS converter costs 5 to 10 ms,
+and each clock edge
 costs about 250 points whatever the bound, so a period costs about 1,000
 points plus one point a nanosecond between the edges. The table gives one
 run at typical in the low range from the same sign-off run (CPU seconds and
@@ -118,35 +126,34 @@ except where a row says otherwise.
 
 | Bench | Converter time | Points | CPU s |
 |---|---|---|---|
-| convert (50 uA) | 11.8 us (16 periods) | 23,029 | 221 |
-| efficiency (50 uA) | 11.8 us | 23,029 | 213 |
-| ripple, reg (100 uA) | 5.9 us | 17,591 | 163 to 169 |
-| reg (10 uA) | 59 us | 70,205 | 464 |
-| reg (1 uA), stopped | 10 us | 10,532 | 61 |
-| quiescent, stopped | 10 us | 10,209 | 55 |
-| step (11 periods at 10 uA, then 12 us) | 52.6 us | 81,447 | 601 |
-| startup (from the supply ramp) | 32 us | 70,188 | 604 |
-| stability (100 uA, high range) | 7.8 us (42 periods) | 42,269 | 358 |
-| stability (1 uA), stopped | 10 us | 10,532 | 69 |
-| bias_start (bias block alone) | 40 us | 2,148 | 3.5 |
-| stress (fast, low range, from empty) | 30 us | 95,425 | 912 |
-| stress (fast, high range, from empty) | 30 us | 118,321 | 1,122 |
+| convert (50 uA, 0.5 ns) | 11.8 us (16 periods) | 35,363 | 257 |
+| efficiency (50 uA, 0.5 ns) | 11.8 us | 35,363 | 315 |
+| ripple, reg (100 uA, 0.5 ns) | 5.9 us | 24,316 | 189 to 213 |
+| reg (10 uA) | 59 us | 71,388 | 423 |
+| reg (1 uA), stopped | 2 us | 2,227 | 15 |
+| quiescent, stopped | 2 us | 2,220 | 13 |
+| step (high range: 11 periods at 10 uA, then 12 us) | 32.4 us | 88,108 | 800 |
+| startup (from the supply ramp) | 32 us | 77,701 | 686 |
+| stability (100 uA, 0.5 ns) | 15.5 us (42 periods) | 65,406 | 659 |
+| stability (1 uA), stopped | 2 us | 2,227 | 16 |
+| bias_start (bias block alone) | 40 us | 2,148 | 2.5 |
+| stress (fast, from empty), stopped on the NaN | 13.1 and 13.9 us of 30 us | 26,308 and 35,466 | 449 and 555 |
 
-The second `.ci/run`, with nothing else running on the machine, took 3,114 s
-(52 minutes) of wall time on 8 cores; the spec group took 2,880 s and the
-planted fault 231 s. The first took 3,717 s; for its last 15 minutes six
-`make light` runs shared the machine at the lowest priority on cores that the
-sign-off run had left idle. The runs
-are started in the order of the rows, so the two stress runs (15 and 19 CPU
-minutes) start last and set the end, and the start-up runs at the fast corner
-(16 and 31 CPU minutes) are the longest.
+The `.ci/run` of commit 7252023, with nothing else running on the machine,
+took 3,372 s (56 minutes) of wall time on 8 cores; the spec group took
+3,004 s and the planted fault 366 s. The 0.5 ns bound adds about a third to
+the settled runs at 50 uA and above, and the driver has 28 more devices than
+in the previous revision (whose run took 3,114 s). The runs are started in the order of the
+rows, so the long runs at the end (start-up at the fast corner and the two
+stress runs) set the end; the fast high-range start-up run was stopped by its
+20-minute time-out.
 
 ## Light loads
 
 The 1 uA points of vout_error, vout_error_mismatch and stability, and the
 quiescent current at no load, need 0.5 to 3 ms of converter time, which at
 about 1,000 points a microsecond and 5.5 ms a point is one to five CPU hours a
-run. CI stops each of them after 10 us of converter time (`span_us` in
+run. CI stops each of them after 2 us of converter time (`span_us` in
 `benches/fixture.sp`), so they fail there and stand in `signoff/pending` with
 a `tool:` reason. `make light` runs exactly those points through `signoff
 sim` with `span_us` raised and every time-out forty times longer
@@ -160,8 +167,9 @@ typical in the low range, finished: 601,616 points and 5,680 CPU s for 590 us
 of converter time, and a VOUT error of 1.95 mV (settled over its last eight
 periods), read by `scripts/post.tcl` from the run's wave file. The start
 preset is off in the settled benches, but that figure was not made on this
-revision. On this revision the six `reg` points at 1 uA were started at the
-lowest priority during the last minutes of the sign-off run; the slow
+revision. On the revision with the start preset (commit ec6613f) the six `reg`
+points at 1 uA were started at the lowest priority during the last minutes of
+its sign-off run; the slow
 low-range point stopped on the OSDI NaN at 65.6 us of converter time
 (834 CPU s), and the other five were stopped with no figure to free the
 machine for other runs (two after about 18 and three after about 34
@@ -170,7 +178,8 @@ yet: the rest of `vout_error` and `vout_error_mismatch` at 1 uA (5 and 12
 runs of about 95 CPU minutes each), `stability` at 1 uA (6 runs of about 2.5
 hours) and `quiescent` (2 runs; the bench starts with vctrl at vctl, where
 block runs of the VCO found the ring stalled at typical, so it may not reach
-the two periods it needs).
+the two periods it needs). `make light` was not run on the present revision
+(switch order, 1 pF ripple capacitor).
 
 ## Tools
 
