@@ -182,7 +182,8 @@ powers up in its defined state with en low, and that no terminal pair passes
        1.78 V high range, fast corner). The switch order is now set in the
        driver and the held latches have 0.13 um devices (see the design
        notes, domain latch overstress, and the switch order review below).
-     - ``stress`` at fast, both ranges; block runs of the tile and driver
+     - block runs of the tile and driver at every corner; ``stress`` at fast,
+       both ranges, whose runs stopped on the NaN on this revision
    * - 12
      - Bootstrap droop. At the end of a conduction phase the domain holds
        0.97 V (slow) and 1.05 V (fast) with 1 pF and the gates of S2A and

@@ -30,7 +30,7 @@ xm_g1a_drv_n g1a g1a_x g1a_on vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps
 xm_g1a_late g1a_on g1a_late soft_low vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g1a_delay_n1 g1a_delay_m g1a_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_g1a_delay_p1 g1a_delay_m g1a_x vdrv vdrv sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc_g1a_delay g1a_delay_m vss cap_cmim w=3.6u l=3.6u  $ 20 ff on a 1 um inverter, about 0.6 ns at fast and 1 ns at slow
+xc_g1a_delay g1a_delay_m vss cap_cmim w=3.6u l=3.6u  $ 20 ff on a 1 um inverter sets the delay
 xm_g1a_delay_n2 g1a_late g1a_delay_m vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_g1a_delay_p2 g1a_late g1a_delay_m vdrv vdrv sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g1a_drv_p g1a g1a_x vdrv vdrv sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
