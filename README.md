@@ -33,13 +33,16 @@ All five blocks are at their second cut, and the whole converter regulates at
 50 uA in both ranges at the typical, slow and fast corners. The driver has 145
 MOS and the converter 257. The driver now sets the order in which the switches
 close at each phase start (bottom plates first) and keeps the latches that
-hold a state through a bottom-plate move short, which took the worst terminal
-pair in block runs of the tile and driver from 1.71 and 1.78 V to 1.45 and
-1.54 V at the fast corner (1.47 V at typical in the low range) (see the design notes, domain latch overstress).
-The ripple capacitor of the loop is 1 pF, so the clock no longer steers
-itself within a period at 100 uA, the 100 uA runs settle at every corner and
-the ripple row is met (46.6 mV at the fast corner). A cold start holds the loop at a start point
-until the soft start is done (see the control loop document). The load step's
+hold a state through a bottom-plate move short. In block runs of the tile
+and driver this took the worst terminal pair from 1.71 and 1.78 V to 1.45
+and 1.54 V at the fast corner, and to 1.47 V at most at any corner in the low
+range (see the design notes, domain latch overstress). The converter's own
+stress runs stop on the NaN during the soft start, so the stress row has no
+converter figure on this revision. The ripple capacitor of the loop is 1 pF,
+so the clock no longer steers itself within a period at 100 uA, the 100 uA
+runs settle at every corner and the ripple row is met (46.6 mV at the fast
+corner). A cold start holds the loop at a start point until the soft start
+is done (see the control loop document). The load step's
 droop is still above 100 mV, and open start-up cases remain at light load and
 over a charged VOUT. Runs still stop on the OSDI NaN: the settled benches at 50
 uA and above take a 0.5 ns step bound, under which the runs of the rows that
@@ -55,7 +58,8 @@ The figures below come from `signoff run signoff/labile_tile.toml`, run by
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
 `spice/labile_tile.sp`). This README and `signoff/pending` were written after
-that run; no circuit, bench or script changed after it. No layout is
+that run; after it only a comment in `spice/driver.sp` changed, and the
+pending list lost its ripple row, which the run met. No layout is
 extracted and the model is not built. Each cell gives the low range, then the
 high range, where the row has both. The margin is the worst figure's distance
 to the limit.
