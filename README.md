@@ -147,7 +147,10 @@ The `.ci/run` of commit 7252023, with nothing else running on the machine,
 took 3,372 s (56 minutes) of wall time on 8 cores; the spec group took
 3,004 s and the planted fault 366 s. The 0.5 ns bound adds about a third to
 the settled runs at 50 uA and above, and the driver has 28 more devices than
-in the previous revision (whose run took 3,114 s). The runs are started in the order of the
+in the previous revision (whose run took 3,114 s). A second `.ci/run`, of commit f4e7548
+(documents and the pending list changed), gave the same outcome in every one
+of its 88 runs and took 3,752 s (63 minutes; spec 3,329 s, fault 420 s), so
+CI now sits at the hour. The runs are started in the order of the
 rows, so the long runs at the end (start-up at the fast corner and the two
 stress runs) set the end; the fast high-range start-up run was stopped by its
 20-minute time-out.
