@@ -9,10 +9,9 @@
 .param span={span_us}
 
 * a step that lands on a clock edge lets newton carry the edge through many gates at once,
-* and the psp devices return nan at the high-impedance nodes it throws far off. 1 ns ran
-* every corner of convert with the first leaner driver, 2 ns did not. the settled benches at
-* 50 ua and above take 0.5 ns (settled.sp).
-.param tmax=1n
+* and the psp devices return nan at the high-impedance nodes it throws far off. 0.3 ns
+* finished 13 of 14 step, startup and stress runs that had stopped at 0.5 or 1 ns
+.param tmax=0.3n
 
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,
 * fitted to the period-averaged vctrl of settled runs at 10 to 100 ua (the vco gain falls

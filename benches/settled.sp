@@ -1,9 +1,5 @@
 * settled start, so that only the measured periods are simulated
 
-* at 50 ua and above a run is mostly clock edges, and a 0.5 ns bound costs about a third more
-* and finished the runs that stopped on the nan at 1 ns; lighter loads keep 1 ns
-.param tmax={load_ua > 20 ? 0.5e-9 : 1e-9}
-
 .ic v(vout)={vout_start} v(xdut.vctrl)={vctrl_start} v(xdut.xota.zero)={vdd}
 .ic v(xdut.ct_a)={0.5 * vdd - 0.1 * high_range} v(xdut.cb_a)=0
 .ic v(xdut.ct_b)={0.5 * vdd - 0.1 * high_range} v(xdut.cb_b)=0
