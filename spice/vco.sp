@@ -69,8 +69,12 @@ xm_nand1_nc nand1_b en vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p p
 xm_buf1_p phi1 phib1 vctl vctl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_buf1_n phi1 phib1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dead time
-xm_delay1_p lateb1 phi1 vctl vctl sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ one slow stage sets the dead time
+* one slow stage sets the dead time, and a capacitor holds its output. the phib2 edge couples
+* into lateb1 through the nand's gates and the phi1 edge through this inverter's, and with the
+* weak pull-up alone lateb1 rose 0.37 v above vctl and fell 0.28 v below vss at ff
+xm_delay1_p lateb1 phi1 vctl vctl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_delay1_n lateb1 phi1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc_delay1 lateb1 vss cap_cmim w=2.6u l=2.6u
 
 * phase 2
 xm_nand2_pa phib2 lateb1 vctl vctl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -82,8 +86,9 @@ xm_nand2_nc nand2_b en vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p p
 xm_buf2_p phi2 phib2 vctl vctl sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_buf2_n phi2 phib2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dead time
-xm_delay2_p lateb2 phi2 vctl vctl sg13_lv_pmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_delay2_p lateb2 phi2 vctl vctl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_delay2_n lateb2 phi2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc_delay2 lateb2 vss cap_cmim w=2.6u l=2.6u
 
 * itrack
 xm_track track vctrl vctl vctl sg13_lv_pmos w=6.6u l=0.5u as=2.244p ad=2.244p ps=13.88u pd=13.88u
