@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval post {
     variable window_periods 8
     variable settle_volts 1e-3
+    variable quiet_fraction 0.02
+    variable quiet_amperes 1e-9
 }
 
 proc post::signals {data names} {
@@ -99,24 +101,59 @@ proc post::efficiency {data} {
         quiescent_uw [expr {1e6 * [dict get $power vctl]}]]
 }
 
-# no load: input current over whole clock periods that start and end at one vout
-proc post::quiescent_ua {data} {
+# no load: input current of all supply pins. a running ring is averaged over whole periods
+# that start and end at one vout; a stalled one draws dc, which is averaged over the second
+# half of the run and must agree between the two halves of that window
+proc post::quiescent {data} {
+    variable quiet_fraction
+    variable quiet_amperes
     lassign [post::signals $data {v(vout) v(xdut.phi1) i(v_pin_vin) i(v_pin_vdrv) i(v_pin_vctl)}] t vout phi vin vdrv vctl
-    set edges [wave::edges $t $phi [lindex $t 0] [lindex $t end]]
-    if {[llength $edges] < 3} {
-        error "post: [llength $edges] clock edges, need three for two whole periods"
-    }
-    set a [lindex $edges 1]
-    set b [lindex $edges end]
-    set drift [expr {[wave::at $t $vout $b] - [wave::at $t $vout $a]}]
-    if {abs($drift) > 1e-3} {
-        error [format "post: vout moves %.2f mV over the averaged periods" [expr {1e3 * $drift}]]
-    }
     set total {}
     foreach x $vin y $vdrv z $vctl {
         lappend total [expr {$x + $y + $z}]
     }
-    return [expr {1e6 * [wave::mean $t $total $a $b]}]
+    set start [lindex $t 0]
+    set end [lindex $t end]
+
+    set high [wave::extreme $t $phi $start $end max]
+    set low [wave::extreme $t $phi $start $end min]
+    set rising {}
+    set falling {}
+    if {$high - $low >= 0.2} {
+        set rising [wave::crossings $t $phi [expr {0.5 * ($high + $low)}] 1]
+        set falling [wave::crossings $t $phi [expr {0.5 * ($high + $low)}] -1]
+    }
+
+    if {[llength $rising] >= 3} {
+        set a [lindex $rising 1]
+        set b [lindex $rising end]
+        set drift [expr {[wave::at $t $vout $b] - [wave::at $t $vout $a]}]
+        if {abs($drift) > 1e-3} {
+            error [format "post: vout moves %.2f mV over the averaged periods" [expr {1e3 * $drift}]]
+        }
+        set note [format "the ring ran, %d whole periods from %.3f to %.3f us averaged" \
+            [expr {[llength $rising] - 2}] [expr {1e6 * $a}] [expr {1e6 * $b}]]
+        return [dict create input_ua [expr {1e6 * [wave::mean $t $total $a $b]}] note $note]
+    }
+
+    set a [expr {0.5 * ($start + $end)}]
+    set middle [expr {0.5 * ($a + $end)}]
+    foreach edge [concat $rising $falling] {
+        if {$edge >= $a} {
+            error [format "post: the clock has an edge at %.3f us, inside the quiet window but with too few periods to average" [expr {1e6 * $edge}]]
+        }
+    }
+    set first [wave::mean $t $total $a $middle]
+    set second [wave::mean $t $total $middle $end]
+    if {abs($second - $first) > max($quiet_amperes, $quiet_fraction * abs($second))} {
+        error [format "post: the input current still moves, %.2f nA then %.2f nA over the two halves of the window" \
+            [expr {1e9 * $first}] [expr {1e9 * $second}]]
+    }
+    set note [format "the ring stalled over the window %.3f to %.3f us with phi1 at %.2f V; input current %.2f nA then %.2f nA over its halves" \
+        [expr {1e6 * $a}] [expr {1e6 * $end}] [wave::at $t $phi $end] [expr {1e9 * $first}] [expr {1e9 * $second}]]
+    set drift [expr {([wave::at $t $vout $end] - [wave::at $t $vout $a]) / ($end - $a)}]
+    return [dict create input_ua [expr {1e6 * [wave::mean $t $total $a $end]}] \
+        vout_drift_mv_per_us [expr {1e-3 * $drift}] note $note]
 }
 
 # load step: pre-step average less the lowest vout, and the time to stay within band
@@ -240,7 +277,12 @@ proc post::main {argv} {
             }
         }
         quiescent {
-            wave::report input_ua [post::quiescent_ua $data]
+            set figures [post::quiescent $data]
+            puts "note: [dict get $figures note]"
+            dict unset figures note
+            dict for {name value} $figures {
+                wave::report $name $value
+            }
         }
         step {
             dict for {name value} [post::step $data 0.025] {

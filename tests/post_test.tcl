@@ -120,11 +120,62 @@ set reversed $powered
 dict set reversed i(v_load_probe) [lrepeat [llength [dict get $powered time]] -50e-6]
 refuses efficiency_reversed_load {post::efficiency $reversed} "*no power*"
 
-# quiescent current over whole periods
-set idle [record 40e-6 1e5 {v(vout) {0.6 + 0.002 * [triangle $p]} i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) 0.2e-6}]
-near quiescent_sum {post::quiescent_ua $idle} 0.6 0.001
+# quiescent current, ring running: 0.3 + 0.1 + 0.2 uA, the vdrv part pulsed once a period
+set expressions {
+    v(vout) {0.6 + 0.002 * [triangle $p]}
+    i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) {0.1e-6 * (1 - cos(6.283185307 * $p))} i(v_pin_vctl) 0.2e-6
+}
+set idle [record 40e-6 1e5 $expressions 200]
+near quiescent_running {dict get [post::quiescent $idle] input_ua} 0.6 0.001
+near quiescent_running_note {string match "the ring ran*" [dict get [post::quiescent $idle] note]} 1 0
 set charging [record 40e-6 1e5 {v(vout) {0.5 + 200 * $t} i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) 0.2e-6}]
-refuses quiescent_vout_moves {post::quiescent_ua $charging} "*vout moves*"
+refuses quiescent_vout_moves {post::quiescent $charging} "*vout moves*"
+
+# ring stalled with phi1 high after its first edge: a start transient, then dc
+proc stalled {duration expressions} {
+    set data [dict create time {}]
+    foreach {name expression} $expressions {
+        dict set data $name {}
+    }
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * $duration / 1000}]
+        dict lappend data time $t
+        foreach {name expression} $expressions {
+            dict lappend data $name [expr $expression]
+        }
+    }
+    return $data
+}
+set expressions {
+    v(xdut.phi1) {$t > 5e-9 ? 1.2 : 0.0}
+    v(vout) {0.5 + 0.5e-3 * $t / 1e-6}
+    i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) {0.2e-6 + 1e-6 * exp(-$t / 0.2e-6)}
+}
+set quiet [stalled 10e-6 $expressions]
+near quiescent_stalled {dict get [post::quiescent $quiet] input_ua} 0.6 0.001
+near quiescent_stalled_drift {dict get [post::quiescent $quiet] vout_drift_mv_per_us} 0.5 0.001
+near quiescent_stalled_note {string match "the ring stalled*phi1 at 1.20 V*" [dict get [post::quiescent $quiet] note]} 1 0
+set expressions {
+    v(xdut.phi1) 0.0
+    v(vout) {0.5 - 0.2e-3 * $t / 1e-6}
+    i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) 0.2e-6
+}
+near quiescent_never_switched {dict get [post::quiescent [stalled 10e-6 $expressions]] vout_drift_mv_per_us} -0.2 0.001
+set expressions {
+    v(xdut.phi1) {$t > 5e-9 ? 1.2 : 0.0}
+    v(vout) 0.5
+    i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) {0.2e-6 + 0.2e-6 * exp(-$t / 5e-6)}
+}
+refuses quiescent_still_settling {post::quiescent [stalled 10e-6 $expressions]} "*still moves*"
+set expressions {
+    v(xdut.phi1) {$t > 5e-9 && $t < 8e-6 ? 1.2 : 0.0}
+    v(vout) 0.5
+    i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6 i(v_pin_vctl) 0.2e-6
+}
+refuses quiescent_edge_in_window {post::quiescent [stalled 10e-6 $expressions]} "*edge at 7.99* us, inside the quiet window*"
+set expressions {v(xdut.phi1) 1.2 v(vout) 0.5 i(v_pin_vin) 0.3e-6 i(v_pin_vdrv) 0.1e-6}
+refuses quiescent_missing_pin {post::quiescent [stalled 10e-6 $expressions]} "*no vector i(v_pin_vctl)*"
+refuses quiescent_garbled {post::quiescent [wave::read [file join $root tests cases wave_quiescent_nan.txt]]} "*has '-nan' for i(v_pin_vdrv)*"
 
 # load step at 12 us: 70 mV dip recovering with 2 us time constant
 set expressions {
