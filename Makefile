@@ -1,7 +1,7 @@
 CONFIG := signoff/labile_tile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typ light test unit signoff pending clean
+.PHONY: all typ light crossed test unit signoff pending clean
 
 all: typ
 
@@ -19,6 +19,13 @@ light:
 	$(LIGHT) reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
 	$(LIGHT) stability --at load_ua=1 --at span_us=2000 --out build/light/stability
 	$(LIGHT) quiescent --at span_us=3000 --out build/light/quiescent
+
+# convert and bias_start at the corners that cross the locked ones, about an hour of cpu
+CROSSED := signoff sim signoff/crossed/labile_tile.toml -j 2 --corner slow_high_supply,fast_low_supply,slow_passives_opposite,fast_passives_opposite
+crossed:
+	$(CROSSED) bias_start --out build/crossed/bias_start; status=$$?; \
+	$(CROSSED) convert --at high_range=0,1 --out build/crossed/convert || status=1; \
+	exit $$status
 
 unit:
 	tclsh tests/post_test.tcl

@@ -15,11 +15,28 @@
 
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,
 * fitted to the period-averaged vctrl of settled runs at 10 to 100 ua (the vco gain falls
-* above 1 mhz); the corner is told by its supply, and only the start of a run depends on these
-.param f_per_ua={vdd < 1.17 ? (high_range > 0.5 ? 103k : 44k) : (vdd > 1.23 ? (high_range > 0.5 ? 42.6k : 23.2k) : (high_range > 0.5 ? 54k : 27.1k))}
+* above 1 mhz), both at the locked corners; only the start of a run depends on these.
+* the process is read from the kit's pmos oxide factor (1.04 at ss, 0.96 at ff) and not from
+* the supply, so that a crossed corner is not taken for another. temperature is out of reach
+* of .param, so every process is assumed at the temperature of its locked corner
+.param process={sg13g2_lv_pmos_toxo > 1.02 ? -1 : (sg13g2_lv_pmos_toxo < 0.98 ? 1 : 0)}
+.param fit_vdd={process < 0 ? 1.14 : (process > 0 ? 1.26 : 1.2)} fit_mim={process == 0 ? 1 : 0.9}
+.param mim_ratio={cap_carea / (fit_mim * 1.5e-15)}
+
+* the clock goes inversely with the headroom between no-load output and setpoint, and with
+* the flying capacitance
+.param no_load_ratio={0.5 + high_range / 6}
+.param headroom_ratio={(no_load_ratio * fit_vdd - setpoint) / (no_load_ratio * vdd - setpoint)}
+.param f_fit={process < 0 ? (high_range > 0.5 ? 103k : 44k) : (process > 0 ? (high_range > 0.5 ? 42.6k : 23.2k) : (high_range > 0.5 ? 54k : 27.1k))}
+.param f_per_ua={f_fit * headroom_ratio / mim_ratio}
 .param frequency_estimate={max(20k, load_ua * f_per_ua)}
-.param decades={log10(frequency_estimate / 1e6)} above={max(decades, 0)}
-.param vctrl_estimate={vdd < 1.17 ? 0.7624 - 0.0614 * decades - 0.0232 * above * above : (vdd > 1.23 ? 1.067 - 0.0899 * decades - 0.0078 * above * above : 0.9035 - 0.075 * decades - 0.0127 * above * above)}
+
+* the starving devices hang from vctl, so vctrl follows the supply. the ring's current goes
+* with its swing and its capacitance (three quarters mim), so the fit is read at the clock
+* that draws the same current at the supply and mim of its corner
+.param fit_frequency={frequency_estimate * vdd / fit_vdd * pwr(mim_ratio, 0.75)}
+.param decades={log10(fit_frequency / 1e6)} above={max(decades, 0)}
+.param vctrl_estimate={vdd - fit_vdd + (process < 0 ? 0.7624 - 0.0614 * decades - 0.0232 * above * above : (process > 0 ? 1.067 - 0.0899 * decades - 0.0078 * above * above : 0.9035 - 0.075 * decades - 0.0127 * above * above))}
 
 * supplies through 1 ohm and 1 nh, one probe for each pin
 v_pin_vin supply vin_feed 0
