@@ -8,7 +8,8 @@ step: 10 to 100 uA load step with a 1 us edge
 .include benches/fixture.sp
 .param load_ua=10
 .param f_light={10 * f_per_ua}
-.param t_step={11 / f_light} tstop={t_step + 12u}
+.param lead_periods=11
+.param t_step={lead_periods / f_light} tstop={t_step + 12u}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 {setpoint}

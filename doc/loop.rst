@@ -28,18 +28,69 @@ proportional gain and the zero follow the switching frequency at every load.
 Large signals
 -------------
 
-The zero device is in weak inversion, so its current saturates at about
-0.44 itrack once a few U_T stand across it. A saturated OTA delivers the
-whole itrack, and the rest charges the ripple capacitor, which by hand
-calculation moves vctrl by about 0.1 V in one clock period (0.5 V with the
-0.2 pF of the previous revision). The load step needs a quick slew, since the
-frequency must rise tenfold within about a microsecond. A fast slew
-lets a large error run the VCO away to the top of its range, and a large
-overshoot then drives vctrl to vctl, where the ring stops and the tail falls
-to its floor. A stack of three zero devices, which stays linear up to the
-whole tail, was tried and not kept: the zero resistor still opens when itrack
-falls, and the settled ``convert`` run at typical in the low range ran in
-bursts.
+The tracking loop is slow exactly where a load step starts. At 10 uA the
+clock period is 3.7 us (typical) to 4.3 us (fast), the OTA tail is about
+50 nA and the zero resistor saturates at about 0.44 itrack, so a saturated
+OTA moves vctrl by about 50 mV/us on the 1 pF ripple capacitor. A 10 to
+100 uA step with a 1 us edge takes VOUT down by about 107 mV by the end of
+the edge if no clock edge comes, and one decade of frequency is 75 mV
+(typical) to 90 mV (fast) of vctrl. Because the tail is itrack, the OTA
+answers such a step late and then regeneratively: in the converter vctrl
+did not move for 0.8 us, then ran from 1.10 to 0.89 V in 0.4 us, the clock
+burst near 70 MHz, VOUT overshot to 0.75 V, the clock stopped for 0.8 us and
+VOUT dipped a second time (step droop 183.5 mV at fast in the low range).
+
+A window comparator beside the OTA gives the loop a large-signal path whose
+speed does not depend on the switching frequency. It has its own tail of
+about 100 nA from the bias reference and two halves. In each half one input
+device's current is mirrored at four times against the other's, so the
+droop output falls once VOUT is n U_T ln 4 below VREF, and the rise output
+once VOUT is as far above it. The droop output switches an NMOS that sinks
+about 1 uA from vctrl, and the rise output a PMOS that sources about 0.8 uA
+into it. Both currents are set by the devices' own size and not by itrack,
+so vctrl slews at about 1 V/us on the ripple capacitor from the moment the
+error passes the threshold, whatever the frequency that it is commanding.
+Once the error is back inside the window both currents stop, and the
+tracking loop takes over from a frequency near the one that the new load
+needs. While the loop is held at its start point (``ready`` low) both
+outputs are held off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow
+     - fast
+   * - droop threshold below VREF
+     - 45 mV
+     - 41 mV
+     - 52 mV
+   * - rise threshold above VREF
+     - 49 mV
+     - 40 mV
+     - 60 mV
+   * - droop current out of vctrl
+     - 1.0 uA
+     - 0.9 uA
+     - 1.0 uA
+   * - rise current into vctrl
+     - 0.8 uA
+     - 0.7 uA
+     - 1.0 uA
+   * - comparator tail
+     - 100 nA
+     -
+     -
+
+The thresholds come from a DC sweep of VOUT on the OTA and bias blocks with
+vctrl held at 0.9 V. The window must stay wider than half the output ripple
+(about 23 mV at 100 uA at the fast corner) plus the comparator's offset, so
+that the ripple never trips it in steady switching, and narrower than the
+droop allowance, so that it answers a load step in time. With a zero-error
+input both outputs are off and draw no current from vctrl, so the window
+sets no offset at 1 uA, where the OTA's own transconductance is below
+0.1 uS.
 
 Start
 -----
