@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval post {
     variable window_periods 8
+    variable step_window_periods 4
     variable settle_volts 1e-3
 }
 
@@ -18,18 +19,21 @@ proc post::signals {data names} {
 }
 
 # the last whole periods of the run, refused unless vout and vctrl have settled
-proc post::settled {data {until {}}} {
+proc post::settled {data {until {}} {periods {}}} {
     variable window_periods
     variable settle_volts
+    if {$periods eq ""} {
+        set periods $window_periods
+    }
     lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl)}] t vout vref phi vctrl
     if {$until eq ""} {
         set until [lindex $t end]
     }
     set edges [wave::edges $t $phi [lindex $t 0] $until]
-    if {[llength $edges] < $window_periods + 1} {
-        error "post: [llength $edges] clock edges before $until, need [expr {$window_periods + 1}]"
+    if {[llength $edges] < $periods + 1} {
+        error "post: [llength $edges] clock edges before $until, need [expr {$periods + 1}]"
     }
-    set edges [lrange $edges end-$window_periods end]
+    set edges [lrange $edges end-$periods end]
     set means [wave::period_means $t $vout $edges]
     set previous {}
     foreach period $means {
@@ -48,7 +52,7 @@ proc post::settled {data {until {}}} {
     set b [lindex $edges end]
     return [dict create start $a end $b \
         vout [wave::mean $t $vout $a $b] vref [wave::mean $t $vref $a $b] \
-        frequency [expr {$window_periods / ($b - $a)}] \
+        frequency [expr {$periods / ($b - $a)}] \
         vpp [expr {[wave::extreme $t $vout $a $b max] - [wave::extreme $t $vout $a $b min]}]]
 }
 
@@ -119,27 +123,59 @@ proc post::quiescent_ua {data} {
     return [expr {1e6 * [wave::mean $t $total $a $b]}]
 }
 
-# load step: pre-step average less the lowest vout, and the time to stay within band
+# time from start until the period averages up to the end stay within band of the reference
+proc post::recovery {t vout vref phi start end band} {
+    set means [wave::period_means $t $vout [wave::edges $t $phi $start $end]]
+    set target [wave::mean $t $vref $start $end]
+    if {abs([lindex [lindex $means end] 2] - $target) > $band} {
+        puts [format "note: vout is not back within %.0f mV by %.2f us; the recovery is counted to there" [expr {1e3 * $band}] [expr {1e6 * $end}]]
+        return [expr {$end - $start}]
+    }
+    return [expr {[wave::settled_at $means $target $band $start] - $start}]
+}
+
+# load step up, and down where the bench steps back: pre-step average less the lowest vout,
+# the highest vout after the step down, the time to stay within band after each, and where
+# in the clock period the step up began
 proc post::step {data band} {
+    variable step_window_periods
     lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(load_control)}] t vout vref phi load
-    set low [wave::extreme $t $load [lindex $t 0] [lindex $t end] min]
-    set high [wave::extreme $t $load [lindex $t 0] [lindex $t end] max]
+    set end [lindex $t end]
+    set low [wave::extreme $t $load [lindex $t 0] $end min]
+    set high [wave::extreme $t $load [lindex $t 0] $end max]
     if {$high - $low < 1} {
         error "post: the load does not step"
     }
     set start [lindex [wave::crossings $t $load [expr {$low + 0.01 * ($high - $low)}] 1] 0]
-    set before [post::settled $data $start]
-    set droop [expr {[dict get $before vout] - [wave::extreme $t $vout $start [lindex $t end] min]}]
+    set down [lindex [wave::crossings $t $load [expr {$high - 0.01 * ($high - $low)}] -1] 0]
+    set up_end [expr {$down eq "" ? $end : $down}]
+
+    set before [post::settled $data $start $step_window_periods]
+    set droop [expr {[dict get $before vout] - [wave::extreme $t $vout $start $up_end min]}]
+    set previous [lrange [wave::edges $t $phi [lindex $t 0] $start] end-1 end]
+    set phase [expr {($start - [lindex $previous 1]) / ([lindex $previous 1] - [lindex $previous 0])}]
+    set result [dict create droop_mv [expr {1e3 * $droop}] \
+        recovery_us [expr {1e6 * [post::recovery $t $vout $vref $phi $start $up_end $band]}] \
+        phase_pct [expr {100.0 * $phase}]]
+
+    if {$down ne ""} {
+        set target [wave::mean $t $vref $down $end]
+        dict set result rise_mv [expr {1e3 * ([wave::extreme $t $vout $down $end max] - $target)}]
+        dict set result down_recovery_us [expr {1e6 * [post::recovery $t $vout $vref $phi $down $end $band]}]
+    }
+    return $result
+}
+
+# time from start until the period average stays within 3 % of setpoint
+proc post::settle_us {t vout vref phi start} {
     set edges [wave::edges $t $phi $start [lindex $t end]]
     set means [wave::period_means $t $vout $edges]
-    set target [wave::mean $t $vref $start [lindex $t end]]
-    set settle [wave::settled_at $means $target $band $start]
-    set lastperiod [lindex $means end]
-    if {abs([lindex $lastperiod 2] - $target) > $band} {
-        puts "note: vout has not come back within the run; recovery_us is the whole run after the step"
-        set settle [lindex $t end]
+    set target [wave::at $t $vref [lindex $t end]]
+    set band [expr {0.03 * $target}]
+    if {abs([lindex [lindex $means end] 2] - $target) > $band} {
+        error "post: vout is not within 3 % of setpoint at the end of the run"
     }
-    return [dict create droop_mv [expr {1e3 * $droop}] recovery_us [expr {1e6 * ($settle - $start)}]]
+    return [expr {1e6 * ([wave::settled_at $means $target $band $start] - $start)}]
 }
 
 # supply ramp from zero: time from the ramp start until the period average stays within 3 %
@@ -150,14 +186,22 @@ proc post::startup_us {data} {
     if {$start eq ""} {
         error "post: the supply does not ramp"
     }
-    set edges [wave::edges $t $phi $start [lindex $t end]]
-    set means [wave::period_means $t $vout $edges]
-    set target [wave::at $t $vref [lindex $t end]]
-    set band [expr {0.03 * $target}]
-    if {abs([lindex [lindex $means end] 2] - $target) > $band} {
-        error "post: vout is not within 3 % of setpoint at the end of the run"
+    return [post::settle_us $t $vout $vref $phi $start]
+}
+
+# restart over a charged output: the charge vout loses while en is low beyond what the load
+# takes, counted on the nominal output capacitance, and the time after en rises until the
+# period average stays within 3 %
+proc post::restart {data capacitance} {
+    lassign [post::signals $data {v(vout) v(vref) v(xdut.phi1) v(en_control) i(v_load_probe)}] t vout vref phi en load
+    set lifted [lindex [wave::crossings $t $en 0.01 1] 0]
+    set rise [lindex [wave::crossings $t $en 0.5 1] 0]
+    if {$rise eq ""} {
+        error "post: en does not rise"
     }
-    return [expr {1e6 * ([wave::settled_at $means $target $band $start] - $start)}]
+    set first [lindex $t 0]
+    set lost [expr {$capacitance * ([wave::at $t $vout $first] - [wave::at $t $vout $lifted]) - [wave::integral $t $load $first $lifted]}]
+    return [dict create leak_pc [expr {1e12 * $lost}] settle_us [post::settle_us $t $vout $vref $phi $rise]]
 }
 
 # reference step: overshoot of the period average past its final value. the step is found
@@ -249,6 +293,11 @@ proc post::main {argv} {
         }
         startup {
             wave::report settle_us [post::startup_us $data]
+        }
+        restart {
+            dict for {name value} [post::restart $data 420e-12] {
+                wave::report $name $value
+            }
         }
         stability {
             wave::report overshoot_pct [post::overshoot_pct $data]

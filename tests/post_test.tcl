@@ -151,6 +151,21 @@ set expressions {
 near step_deeper_first {dict get [post::step [record 30e-6 2e6 $expressions 100] 0.025] droop_mv} 90.0 0.5
 near step_late_recovery {dict get [post::step [record 30e-6 2e6 $expressions 100] 0.025] recovery_us} 4.0 0.3
 
+# step up at 12.2 us, 40 % into a period, and down at 22.2 us: a 70 mV dip recovering with
+# 2 us, then a 50 mV rise decaying with 3 us
+set expressions {
+    v(vref) 0.5 v(xdut.vctrl) 0.6
+    v(load_control) {$t < 12.2e-6 ? 10 : ($t < 13.2e-6 ? 10 + 90 * ($t - 12.2e-6) / 1e-6 : ($t < 22.2e-6 ? 100 : ($t < 23.2e-6 ? 100 - 90 * ($t - 22.2e-6) / 1e-6 : 10)))}
+    v(vout) {$t < 12.2e-6 ? 0.5 : ($t < 22.2e-6 ? 0.5 - 0.07 * exp(-($t - 12.2e-6) / 2e-6) : 0.5 + 0.05 * exp(-($t - 22.2e-6) / 3e-6))}
+}
+set both [post::step [record 40e-6 2e6 $expressions 100] 0.025]
+near step_both_droop {dict get $both droop_mv} 70.0 0.5
+near step_both_recovery {dict get $both recovery_us} 2.3 0.3
+near step_both_rise {dict get $both rise_mv} 50.0 0.5
+near step_both_down_recovery {dict get $both down_recovery_us} 2.3 0.3
+near step_both_phase {dict get $both phase_pct} 40.0 1.0
+near step_up_only_has_no_rise {dict exists $figures rise_mv} 0 0
+
 # start-up: supply from 1 us, vout rising with a 5 us time constant after 2 us
 set expressions {
     v(vref) 0.5
@@ -165,6 +180,30 @@ set expressions {
     v(vout) {0.3}
 }
 refuses startup_never {post::startup_us [record 60e-6 1e6 $expressions]} "*not within 3 %*"
+
+# restart: en rises at 2 us; vout loses 5 mV on 420 pF while 1 uA flows, so 0.1 pC beyond the
+# load, then falls to 105 mV low in 1 us and settles with a 3 us time constant
+set expressions {
+    v(vref) 0.5
+    v(en_control) {$t < 2e-6 ? 0.0 : 1.0}
+    i(v_load_probe) {$t < 2e-6 ? 1e-6 : 50e-6}
+    v(vout) {$t < 2e-6 ? 0.5 - 2.5e3 * $t : ($t < 3e-6 ? 0.495 - 1e5 * ($t - 2e-6) : 0.5 - 0.105 * exp(-($t - 3e-6) / 3e-6))}
+}
+set restarted [post::restart [record 40e-6 1e6 $expressions] 420e-12]
+near restart_leak {dict get $restarted leak_pc} 0.1 0.005
+near restart_settle {dict get $restarted settle_us} [expr {1.0 + 3.0 * log(7.0)}] 0.6
+set expressions {
+    v(vref) 0.5
+    v(en_control) {$t < 2e-6 ? 0.0 : 1.0}
+    i(v_load_probe) {$t < 2e-6 ? 1e-6 : 50e-6}
+    v(vout) {$t < 2e-6 ? 0.5 + 2.5e3 * $t : 0.505}
+}
+# the record's en edge starts after the sample at 1.975 us, so 1.975 us of the leak and the load count
+near restart_charged_by_a_leak {dict get [post::restart [record 20e-6 1e6 $expressions] 420e-12] leak_pc} [expr {-1e12 * (420e-12 * 2.5e3 + 1e-6) * 1.975e-6}] 0.01
+set expressions {
+    v(vref) 0.5 v(en_control) 0.0 i(v_load_probe) 1e-6 v(vout) 0.5
+}
+refuses restart_en_never_rises {post::restart [record 20e-6 1e6 $expressions] 420e-12} "*en does not rise*"
 
 # reference step of 10 mV at 20 us, second-order answer with 30 % overshoot
 set expressions {
