@@ -40,20 +40,18 @@ did not move for 0.8 us, then ran from 1.10 to 0.89 V in 0.4 us, the clock
 burst near 70 MHz, VOUT overshot to 0.75 V, the clock stopped for 0.8 us and
 VOUT dipped a second time (step droop 183.5 mV at fast in the low range).
 
-A window comparator beside the OTA gives the loop a large-signal path whose
+A droop comparator beside the OTA gives the loop a large-signal path whose
 speed does not depend on the switching frequency. It has its own tail of
-about 100 nA from the bias reference and two halves. In each half one input
-device's current is mirrored at four times against the other's, so the
-droop output falls once VOUT is n U_T ln 4 below VREF, and the rise output
-once VOUT is as far above it. The droop output switches an NMOS that sinks
-about 1 uA from vctrl, and the rise output a PMOS that sources about 0.8 uA
-into it. Both currents are set by the devices' own size and not by itrack,
-so vctrl slews at about 1 V/us on the ripple capacitor from the moment the
-error passes the threshold, whatever the frequency that it is commanding.
-Once the error is back inside the window both currents stop, and the
-tracking loop takes over from a frequency near the one that the new load
-needs. While the loop is held at its start point (``ready`` low) both
-outputs are held off.
+about 180 nA (typical) from the bias reference. The vout device's current is
+mirrored at three times against the vref device's, so the comparator output
+falls once VOUT is n U_T ln 3 below VREF. It then switches an NMOS that
+sinks about 1 uA from vctrl, so vctrl slews at about 1 V/us on the ripple
+capacitor whatever the frequency that it is commanding, and the ring gives
+its next edge within a few hundred nanoseconds. At the same time a PMOS
+feeds about 0.3 uA into the zero node, so that part of the move is kept on
+the integrating capacitor. Once VOUT is back above the threshold both
+currents stop, and the tracking loop takes over. While the loop is held at
+its start point (``ready`` low) the comparator output is held off.
 
 .. list-table::
    :header-rows: 1
@@ -63,34 +61,31 @@ outputs are held off.
      - slow
      - fast
    * - droop threshold below VREF
+     - 38 mV
+     - 33 mV
      - 45 mV
-     - 41 mV
-     - 52 mV
-   * - rise threshold above VREF
-     - 49 mV
-     - 40 mV
-     - 60 mV
-   * - droop current out of vctrl
+   * - current out of vctrl
      - 1.0 uA
      - 0.9 uA
      - 1.0 uA
-   * - rise current into vctrl
-     - 0.8 uA
-     - 0.7 uA
-     - 1.0 uA
    * - comparator tail
-     - 100 nA
-     -
-     -
+     - 176 nA
+     - 98 nA
+     - 528 nA
 
 The thresholds come from a DC sweep of VOUT on the OTA and bias blocks with
-vctrl held at 0.9 V. The window must stay wider than half the output ripple
-(about 23 mV at 100 uA at the fast corner) plus the comparator's offset, so
-that the ripple never trips it in steady switching, and narrower than the
-droop allowance, so that it answers a load step in time. With a zero-error
-input both outputs are off and draw no current from vctrl, so the window
-sets no offset at 1 uA, where the OTA's own transconductance is below
-0.1 uS.
+vctrl held at 0.9 V. The threshold must stay beyond half the output ripple
+(about 23 mV at the fast corner) plus the comparator's offset, so that the
+ripple never trips it in steady switching, and well inside the droop
+allowance, so that it answers a load step in time. With VOUT at VREF the
+boost is off and draws no current from vctrl, so it sets no offset at 1 uA,
+where the OTA's own transconductance is below 0.1 uS.
+
+There is no matching path for a rise of VOUT. A rise comparator that
+sourced a fixed current into vctrl was tried beside the droop one, and the
+two drove each other into a limit cycle after the load step (see the design
+notes, load step droop). After a step down the OTA itself is fast, because
+the frequency that it starts from is high.
 
 Start
 -----
