@@ -44,8 +44,8 @@ xm_preset_sink preset_low nbias vss vss sg13_lv_nmos w=60u l=2u as=20.4p ad=20.4
 * a comparator on its own fixed tail mirrors the vout device's current at three times against
 * the vref device's, so droop_b falls once vout is about n u_t ln 3 below vref. the boost then
 * sinks about 1 ua from vctrl, so the ring answers a load step at a slew set by device size and
-* not by itrack, and the memory source feeds the zero node, so part of that move is kept on the
-* integrating capacitor once the error is back inside the threshold
+* not by itrack. the memory source feeds the zero node and the track source the tail and zero
+* bias, so the integrator follows the burst of edges instead of the vctrl it started from
 xm_droop_tail droop_tail nbias vss vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xm_droop_vout droop_mirror vout droop_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_droop_vref droop_b vref droop_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -57,4 +57,5 @@ xm_droop_inv_p droop droop_b vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=
 xm_droop_inv_n droop droop_b vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_droop_boost vctrl droop vss vss sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_droop_memory zero droop_b vctl vctl sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_droop_track itrack droop_b vctl vctl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
