@@ -8,7 +8,7 @@ step: 10 to 100 uA load step with a 1 us edge, and back down
 .include benches/fixture.sp
 .param load_ua=10
 .param f_light={10 * f_per_ua}
-.param lead_periods=6
+.param lead_periods=8
 .param t_step={lead_periods / f_light} t_down={t_step + 12u} tstop={t_down + 12u}
 
 v_supply supply 0 {vdd}

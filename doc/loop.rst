@@ -40,18 +40,24 @@ did not move for 0.8 us, then ran from 1.10 to 0.89 V in 0.4 us, the clock
 burst near 70 MHz, VOUT overshot to 0.75 V, the clock stopped for 0.8 us and
 VOUT dipped a second time (step droop 183.5 mV at fast in the low range).
 
-A droop comparator beside the OTA gives the loop a large-signal path whose
+A window comparator beside the OTA gives the loop a large-signal path whose
 speed does not depend on the switching frequency. It has its own tail of
-about 180 nA (typical) from the bias reference. The vout device's current is
-mirrored at three times against the vref device's, so the comparator output
-falls once VOUT is n U_T ln 3 below VREF. It then switches an NMOS that
-sinks about 1 uA from vctrl, so vctrl slews at about 1 V/us on the ripple
+about 180 nA (typical) from the bias reference and two halves. In each half
+one input device's current is mirrored at three times against the other's,
+so the droop output falls once VOUT is n U_T ln 3 below VREF and the rise
+output once VOUT is as far above it.
+
+On a droop three currents flow while the output is asserted. An NMOS sinks
+about 1 uA from vctrl, so vctrl slews at about 1 V/us on the ripple
 capacitor whatever the frequency that it is commanding, and the ring gives
-its next edge within a few hundred nanoseconds. At the same time a PMOS
-feeds about 0.3 uA into the zero node, so that part of the move is kept on
-the integrating capacitor. Once VOUT is back above the threshold both
-currents stop, and the tracking loop takes over. While the loop is held at
-its start point (``ready`` low) the comparator output is held off.
+its next edge within a few hundred nanoseconds. A PMOS feeds about 0.3 uA
+into the zero node, so part of that move is kept on the integrating
+capacitor, and another feeds about 1.5 uA into the OTA's itrack input, so
+the tail and the zero bias follow the burst of edges rather than the vctrl
+that the step started from. Once VOUT is back above the threshold all three
+stop and the tracking loop takes over. On a rise only about 0.3 uA is fed
+into vctrl, which shortens the slow tail after a step down. While the loop
+is held at its start point (``ready`` low) both outputs are held off.
 
 .. list-table::
    :header-rows: 1
@@ -64,28 +70,36 @@ its start point (``ready`` low) the comparator output is held off.
      - 38 mV
      - 33 mV
      - 45 mV
-   * - current out of vctrl
-     - 1.0 uA
-     - 0.9 uA
-     - 1.0 uA
+   * - rise threshold above VREF
+     - 41 mV
+     - 33 mV
+     - 53 mV
+   * - current out of vctrl, VOUT 100 mV low
+     - 3.1 uA
+     - 2.7 uA
+     - 3.5 uA
+   * - current into vctrl, VOUT 100 mV high
+     - 0.35 uA
+     - 0.29 uA
+     - 0.41 uA
    * - comparator tail
      - 176 nA
      - 98 nA
      - 528 nA
 
-The thresholds come from a DC sweep of VOUT on the OTA and bias blocks with
-vctrl held at 0.9 V. The threshold must stay beyond half the output ripple
-(about 23 mV at the fast corner) plus the comparator's offset, so that the
-ripple never trips it in steady switching, and well inside the droop
-allowance, so that it answers a load step in time. With VOUT at VREF the
-boost is off and draws no current from vctrl, so it sets no offset at 1 uA,
-where the OTA's own transconductance is below 0.1 uS.
+The figures come from a DC sweep of VOUT on the OTA and bias blocks with
+vctrl held at 0.9 V and 54 nA into itrack. The current out of vctrl includes
+the OTA's own tail, which the track source has raised. Each threshold must
+stay beyond half the output ripple (about 23 mV at the fast corner) plus the
+comparator's offset, so that the ripple never trips it in steady switching,
+and well inside the droop allowance, so that it answers a load step in time.
+With VOUT at VREF both outputs are off and draw no current from vctrl, so the
+window sets no offset at 1 uA, where the OTA's own transconductance is below
+0.1 uS.
 
-There is no matching path for a rise of VOUT. A rise comparator that
-sourced a fixed current into vctrl was tried beside the droop one, and the
-two drove each other into a limit cycle after the load step (see the design
-notes, load step droop). After a step down the OTA itself is fast, because
-the frequency that it starts from is high.
+The rise current is small on purpose. A rise half that sourced 0.8 uA
+into vctrl drove the droop half into a limit cycle after the load step (see
+the design notes, load step droop).
 
 Start
 -----

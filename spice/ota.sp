@@ -41,21 +41,33 @@ xm_preset_diode preset preset vctl vctl sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.
 xm_preset_enable preset ready_b preset_low vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_preset_sink preset_low nbias vss vss sg13_lv_nmos w=60u l=2u as=20.4p ad=20.4p ps=120.68u pd=120.68u
 * large-signal path
-* a comparator on its own fixed tail mirrors the vout device's current at three times against
-* the vref device's, so droop_b falls once vout is about n u_t ln 3 below vref. the boost then
-* sinks about 1 ua from vctrl, so the ring answers a load step at a slew set by device size and
-* not by itrack. the memory source feeds the zero node and the track source the tail and zero
-* bias, so the integrator follows the burst of edges instead of the vctrl it started from
-xm_droop_tail droop_tail nbias vss vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xm_droop_vout droop_mirror vout droop_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_droop_vref droop_b vref droop_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a window comparator on its own fixed tail. each half mirrors one input device's current at
+* three times against the other's, so droop_b falls once vout is about n u_t ln 3 below vref
+* and rise_b once vout is as far above it. on a droop about 1 ua is sunk from vctrl, so the
+* ring answers a load step at a slew set by device size and not by itrack, while the memory
+* source feeds the zero node and the track source the tail and zero bias, so the integrator
+* follows the burst of edges instead of the vctrl it started from. on a rise only 0.3 ua is
+* fed into vctrl, since a larger current fought the droop boost in a limit cycle
+xm_window_tail window_tail nbias vss vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm_droop_vout droop_mirror vout window_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_droop_vref droop_b vref window_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_droop_diode droop_mirror droop_mirror vctl vctl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_droop_three droop_b droop_mirror vctl vctl sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_rise_vref rise_mirror vref window_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_rise_vout rise_b vout window_tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_rise_diode rise_mirror rise_mirror vctl vctl sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_rise_three rise_b rise_mirror vctl vctl sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm_droop_hold droop_b ready vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm_rise_hold rise_b ready vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* droop
 * starved pull-down, since droop_b sits between the rails while the error is near the threshold
 xm_droop_inv_p droop droop_b vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_droop_inv_n droop droop_b vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_droop_boost vctrl droop vss vss sg13_lv_nmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_droop_memory zero droop_b vctl vctl sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_droop_track itrack droop_b vctl vctl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rise
+xm_rise_source vctrl rise_b vctl vctl sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
