@@ -28,18 +28,78 @@ proportional gain and the zero follow the switching frequency at every load.
 Large signals
 -------------
 
-The zero device is in weak inversion, so its current saturates at about
-0.44 itrack once a few U_T stand across it. A saturated OTA delivers the
-whole itrack, and the rest charges the ripple capacitor, which by hand
-calculation moves vctrl by about 0.1 V in one clock period (0.5 V with the
-0.2 pF of the previous revision). The load step needs a quick slew, since the
-frequency must rise tenfold within about a microsecond. A fast slew
-lets a large error run the VCO away to the top of its range, and a large
-overshoot then drives vctrl to vctl, where the ring stops and the tail falls
-to its floor. A stack of three zero devices, which stays linear up to the
-whole tail, was tried and not kept: the zero resistor still opens when itrack
-falls, and the settled ``convert`` run at typical in the low range ran in
-bursts.
+The tracking loop is slow exactly where a load step starts. At 10 uA the
+clock period is 3.7 us (typical) to 4.3 us (fast), the OTA tail is about
+50 nA and the zero resistor saturates at about 0.44 itrack, so a saturated
+OTA moves vctrl by about 50 mV/us on the 1 pF ripple capacitor. A 10 to
+100 uA step with a 1 us edge takes VOUT down by about 107 mV by the end of
+the edge if no clock edge comes, and one decade of frequency is 75 mV
+(typical) to 90 mV (fast) of vctrl. Because the tail is itrack, the OTA
+answers such a step late and then regeneratively: in the converter vctrl
+did not move for 0.8 us, then ran from 1.10 to 0.89 V in 0.4 us, the clock
+burst near 70 MHz, VOUT overshot to 0.75 V, the clock stopped for 0.8 us and
+VOUT dipped a second time (step droop 183.5 mV at fast in the low range).
+
+A window comparator beside the OTA gives the loop a large-signal path whose
+speed does not depend on the switching frequency. It has its own tail of
+about 180 nA (typical) from the bias reference and two halves. In each half
+one input device's current is mirrored at three times against the other's,
+so the droop output falls once VOUT is n U_T ln 3 below VREF and the rise
+output once VOUT is as far above it.
+
+On a droop three currents flow while the output is asserted. An NMOS sinks
+about 1 uA from vctrl, so vctrl slews at about 1 V/us on the ripple
+capacitor whatever the frequency that it is commanding, and the ring gives
+its next edge within a few hundred nanoseconds. A PMOS feeds about 0.3 uA
+into the zero node, so part of that move is kept on the integrating
+capacitor, and another feeds about 1.5 uA into the OTA's itrack input, so
+the tail and the zero bias follow the burst of edges rather than the vctrl
+that the step started from. Once VOUT is back above the threshold all three
+stop and the tracking loop takes over. On a rise only about 0.3 uA is fed
+into vctrl, which shortens the slow tail after a step down. While the loop
+is held at its start point (``ready`` low) both outputs are held off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow
+     - fast
+   * - droop threshold below VREF
+     - 38 mV
+     - 33 mV
+     - 45 mV
+   * - rise threshold above VREF
+     - 41 mV
+     - 33 mV
+     - 53 mV
+   * - current out of vctrl, VOUT 100 mV low
+     - 3.1 uA
+     - 2.7 uA
+     - 3.5 uA
+   * - current into vctrl, VOUT 100 mV high
+     - 0.35 uA
+     - 0.29 uA
+     - 0.41 uA
+   * - comparator tail
+     - 176 nA
+     - 98 nA
+     - 528 nA
+
+The figures come from a DC sweep of VOUT on the OTA and bias blocks with
+vctrl held at 0.9 V and 54 nA into itrack. The current out of vctrl includes
+the OTA's own tail, which the track source has raised. Each threshold must
+stay beyond half the output ripple (about 23 mV at the fast corner) plus the
+comparator's offset, so that the ripple never trips it in steady switching,
+and well inside the droop allowance, so that it answers a load step in time.
+With VOUT at VREF both outputs are off and draw no current from vctrl, so the
+window sets no offset at 1 uA, where the OTA's own transconductance is below
+0.1 uS.
+
+The rise current is small on purpose. A rise half that sourced 0.8 uA
+into vctrl drove the droop half into a limit cycle after the load step (see
+the design notes, load step droop).
 
 Start
 -----
