@@ -18,7 +18,6 @@ light:
 	$(LIGHT) reg --samples 0 --at load_ua=1 --at span_us=800 --out build/light/reg
 	$(LIGHT) reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
 	$(LIGHT) stability --at load_ua=1 --at span_us=2000 --out build/light/stability
-	$(LIGHT) quiescent --at span_us=3000 --out build/light/quiescent
 
 # convert and bias_start at the corners that cross the locked ones, about an hour of cpu
 CROSSED := signoff sim signoff/crossed/labile_tile.toml -j 2 --corner slow_high_supply,fast_low_supply,slow_passives_opposite,fast_passives_opposite

@@ -271,8 +271,8 @@ proportional path brings the next edge. In the 0.2 pF run the next edge came
 1.4 us after the last one, VOUT lost 0.25 V/us in the meantime, and the
 loop then ran in bursts for several microseconds (edges 0.9 us apart instead
 of the 0.37 us that 100 uA needs) while the 10 pF integrator moved vctrl
-down by one decade of frequency. A faster integral at large errors (a tail
-boost of the OTA) is the next candidate; it is not built.
+down by one decade of frequency. The large-signal path of the control loop
+document now answers such a step (see load step droop below).
 
 Domain latch overstress
 -----------------------
@@ -322,4 +322,111 @@ nodes of the four new series devices carry 10 fF like the other stack
 nodes; without them ``convert`` at typical in the high range stopped on the
 NaN at 0.43 us. The driver has 145 MOS.
 
+Load step droop
+---------------
+
+At the fast corner in the low range the 10 to 100 uA step drooped 183.5 mV
+(``step`` at the 0.3 ns bound, step 47 % into a clock period). The step
+landed 0.55 us before a phi1 edge, and the phase after it lasted 1.15 us
+while vctrl moved by only 60 mV, because the OTA's tail was the 50 nA of
+itrack at 10 uA. VOUT fell to 0.334 V before the next edge, then vctrl
+snapped down and the clock burst. The fix is the large-signal path of the
+control loop document. Attempts, each a scratch run of the converter at the
+fast corner in the low range with the step placed 5 to 12 % into a clock
+period (three estimated periods of lead-in) unless it says otherwise:
+
+1. A window comparator with 1:4 mirrors (thresholds 45 to 60 mV) sinking
+   1 uA from vctrl on a droop and sourcing 0.8 uA on a rise: 142.3 mV
+   (``step`` with 11 periods of lead-in). The comparator took about 0.3 us
+   to switch, and after the first burst of edges VOUT swung between
+   0.36 and 0.57 V for several microseconds, because each boost moved only
+   the ripple capacitor and vctrl sprang back to the integrator's old value.
+2. The same with the zero node held at vctl while either boost acts and
+   boosts of 7 and 5 uA, so that every move is kept on the integrating
+   capacitor: 144.0 mV, and the two halves drove each other in a limit
+   cycle of 1.6 us.
+3. A faster comparator (1:3 mirrors on 1 by 1 um devices and a 180 nA
+   tail), the droop half alone, and a 0.3 uA source into the zero node:
+   92.6 mV, and 101.9 mV with the step 5 % into the period (``step``,
+   8 periods of lead-in). The same with a rise half sourcing 0.8 uA gave
+   116.4 mV and a limit cycle. With the droop half alone the step down from
+   100 to 10 uA stayed 50 to 80 mV high for the 12 us of the run, because the
+   OTA slows as the frequency falls.
+4. The third attempt with 1.5 uA fed into the OTA's itrack input while the
+   droop output is asserted, so that the tail and the zero bias follow the
+   burst: 89.4 mV, and VOUT settled about 1 us sooner. In the high range at
+   the fast corner 91.2 mV, recovery 2.4 us, and back within 25 mV 7.7 us
+   after the step down; at typical in the low range 91.5 mV, and the step
+   down still did not settle within 12 us.
+
+The converter carries the fourth attempt with a rise half that sources only
+0.3 uA into vctrl. In a scratch run from 100 uA at the fast corner in the low
+range it brought VOUT within about 25 mV of setpoint in about 6 us after the
+step down, and on the step up it gave 92.4 mV with the same settling as the
+fourth attempt. After the step up, VOUT still swings by about 70 mV for 2 to
+4 us while the integrator catches up, and the droop leaves less than 10 mV
+of margin at the fast corner when the step lands just after an edge. The
+figures of every corner are in the README.
+
+VCO dead-time node kicked above vctl
+------------------------------------
+
+The stress row gave 1.631 V at the fast corner in both ranges on the
+drain-source pair of the dead-time inverter of the VCO. A block run of the
+VCO, loaded by the driver's inputs, reproduced it and showed that the kick
+comes at the end of phi2: phib2 rises and couples into lateb1 through the
+NAND gates that lateb1 drives, and the 0.15/3 um pull-up cannot hold the
+node. The fall of phi1 also pulled lateb1 0.28 V below vss and put 1.54 V on
+the gate and source of a NAND device. A stronger split pull-up changed
+almost nothing (1.586 V). Each dead-time node now carries 10 fF to vss, and
+each pull-up is 1 um long to keep the dead time. In the block runs the
+largest pair fell to 1.386 V, the dead times are 1.8 to 2.7 ns at every
+corner, and the frequency is unchanged at every vctrl.
+
+Quiescent current at no load
+----------------------------
+
+The quiescent bench waited for two clock periods, but at no load the loop
+drives vctrl to vctl and the ring stalls at every corner, so no run in CI
+gave a figure. The bench now starts at the setpoint with vctrl at vctl and
+runs 8 us, and the measurement takes the DC input current over the second
+half of the run, refused unless the two halves of that window agree within
+2 % and the clock has no edge there, and prints the VOUT drift. A 1 ns pulse
+on en, as in the settled start, took 60 mV from the driver's soft-start
+capacitor, whose recharge still showed in the vdrv current after 8 us, so
+en rises at once in this bench. Before the window comparator of the control
+loop the current was 0.093 uA at typical in either range and 0.63 uA at the
+fast corner, where VOUT drifted up by 0.34 mV/us, so at the fast corner a
+converter with no load at all cannot hold the setpoint.
+
+Start point at crossed corners
+------------------------------
+
+The settled benches took their corner from the supply alone. At ss with
+1.26 V and -20 C (a crossing run outside CI) the low-range ``convert`` run
+was taken for the fast corner and started vctrl at 1.061 V, the clock stopped
+after one edge and VOUT fell to 0 V, which the measurement refused. At ff with
+1.14 V and 85 C in the high range the run was taken for the slow corner and
+started at 0.707 V, and the loop settled at vctrl 0.414 V, a 71.8 MHz clock
+and VOUT 0.746 V. The settling check accepted this as an error of 46.06 mV.
+The benches now read the process from the kit's PMOS oxide factor and scale
+the clock estimate with the supply headroom and the MIM density, which leaves
+every estimate at the locked corners unchanged. Every crossed corner then
+started within 5.4 mV of its settled vctrl and met the 25 mV limit. Only
+temperature is out of reach of a ``.param``, so an ss corner at 85 C or an ff
+corner at -20 C would start about 90 mV off.
+
+OTA and VCO locked at the top of the range
+------------------------------------------
+
+The run above that settled at 71.8 MHz is a second equilibrium of the loop.
+Block runs of the bias, OTA and VCO with VOUT held at 0.746 V against
+0.70 V and vctrl started at 0.41 V held vctrl at 0.37 to 0.48 V at every
+corner, with the clock at 52 to 85 MHz and itrack at 12 to 16 uA, against
+the few microamperes that the VCO's itrack limit was meant to allow. Both
+input devices of the OTA were in triode, so the 46 mV of error no longer
+moved vctrl. The low range escapes it. The locked-corner benches start far
+from it, but a run that drives vctrl that low (a burst after a large droop,
+or a start that runs away) can stay there. This is open; a lower itrack
+limit or a clamp on the bottom of vctrl are the candidates.
 

@@ -116,8 +116,11 @@ Second review
      - Every converter figure is taken over whole clock periods at the end
        of the run, and the measurement refuses the run unless successive
        period averages of VOUT agree within 1 mV and vctrl has moved less
-       than 1 mV across the window. The quiescent current is averaged over
-       whole clock periods that start and end at the same VOUT within 1 mV.
+       than 1 mV across the window. At no load the ring stalls, so the
+       quiescent current is taken as DC over a window with no clock edge
+       whose halves agree within 2 %, with the VOUT drift printed beside it;
+       a running ring is averaged over whole clock periods that start and
+       end at the same VOUT within 1 mV.
      - ``scripts/post.tcl`` and its tests; ``reg``, ``quiescent``
    * - 9
      - The clamped level shifter draws static current from VOUT. With a
