@@ -69,9 +69,8 @@ from each latch node to one of a complementary pair of vdrv-domain signals.
 An input edge kicks the two nodes apart by about 0.75 of vdrv, which flips
 the latch regardless of the common-mode position of the domain. When cb_x
 moves, both coupling capacitors pull both nodes alike, so the difference that
-holds the state is kept. The latch has no pulse chain, no replica, no
-cascoded pull-down and no device between the vss and boot domains, and it
-draws no static current. Each latch output drives its gate through one
+holds the state is kept. The latch has no pulse chain and no replica, and
+it draws no static current. Each latch output drives its gate through one
 inverter inside the domain.
 
 The refresh switch of each domain has its own coupled latch, fed from the
@@ -81,10 +80,67 @@ and opens with it, and never joins vdrv to a boot node that rides on a raised
 plate. In the high range g4a is low while en is high, so domain A is not
 refreshed and holds S2A and S3B off.
 
-At power-up vdrv rises with en low, the plain decode holds g4a and g4b high
-and the switch latches' complementary inputs high. Each coupling capacitor
-lifts the node that it drives with vdrv, so every switch latch powers up off
-and every refresh latch on. A settled bench sets the same state with .ic.
+Idle state
+----------
+
+A coupling capacitor passes edges only, and while en is low no edge
+arrives. Left to itself, a latch keeps whatever state it powered up in, and
+an operating point can leave it at mid-rail. A switch latch that comes up on
+with en low shorts VOUT to vss through its switch and the closed S4x. Each
+latch is therefore held in its idle state, by a device that conducts while
+its input sits at the idle level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Held
+     - While
+     - Hold
+   * - sw_a (S2A, S3B)
+     - off
+     - p1b high (phi1 low)
+     - NMOS pair, 0.6/0.13 um
+   * - sw_b (S2B)
+     - off
+     - g1b_pre high
+     - NMOS pair, 0.6/0.13 um
+   * - sw_c (S3A)
+     - off
+     - p2b high (phi2 low)
+     - NMOS pair, 1.2/0.13 um
+   * - ref_a
+     - on
+     - g4a_pre low
+     - PMOS, 1.2/0.13 um
+   * - ref_b
+     - on
+     - g4b_pre low
+     - PMOS, 1.2/0.13 um
+
+A switch latch is held by two NMOS in series from sw_x_t to cb_x, inside
+the domain. The lower device takes the vdrv-domain signal at its gate, and
+the upper one is a cascode with its gate at vdrv. A refresh latch is held
+by a PMOS in the vdrv domain that pulls ref_x_t to vdrv.
+
+Every hold lets go on the edge that kicks its latch out of the idle state
+and takes hold again on the edge that kicks it back, so it never opposes a
+kick, and it draws no static current. With en low the VCO holds both phases
+low and the decode holds g4a and g4b high, so every switch latch is held
+off and both refresh latches on, and S4A and S4B are the only switches that
+conduct, whatever state the latches powered up in. At mid-rail each hold
+carries at least 1.8 times the current of the latch device that it
+overpowers, at every corner, and latches released in the opposite state
+have every switch gate off within 3.5 ns. The settled benches set the same
+state with .ic.
+
+The S2A and S3A latches take the phase complements (p1b, p2b) rather than
+their NAND outputs, because a_pre and c_pre fall slowly under their
+coupling capacitors and a late release takes part of the kick. In the high
+range these two latches are released during one phase each, which is
+harmless because their inputs do not move. A hold driven from the refresh
+latch of the same domain would not do, because at en the first phi1
+arrives before g4a falls and that hold would swallow the first S2A edge.
 
 Device bodies and stress
 ------------------------
@@ -105,6 +161,14 @@ body at vss.
   domain swing, at most vdrv.
 - The refresh PMOS is the one device joining vdrv and a boot node. Open, it
   sees boot_x minus vdrv, at most 0.84 V.
+- The cascode of a switch-latch hold keeps the node between the two devices
+  below vdrv less a threshold, so the lower device, whose gate swings
+  between vss and vdrv, sees no more than about 0.9 V at its drain while the
+  latch node rides at boot_x. The node has no capacitor, because it charges
+  from the latch node through the cascode at every kick.
+- The refresh hold PMOS sits in the vdrv well. Its drain, ref_x_t, is high
+  only while the plate is grounded, so the drain junction never
+  forward-biases.
 - Coupling and bootstrap capacitors are MIM and carry up to 2.1 V.
 
 Soft start
@@ -157,17 +221,23 @@ phases at the 100 uA frequencies (time after the phase starts to rise).
      - fast corner (ns)
      - slow corner (ns)
    * - low range, phi1
-     - S4B 0.32, S2A 0.40, S3B 0.51, S1A 0.79
-     - S4B 0.47, S2A 0.75, S3B 0.96, S1A 1.12
+     - S4B 0.32, S2A 0.42, S3B 0.53, S1A 0.80
+     - S4B 0.47, S2A 0.81, S3B 1.02, S1A 1.13
    * - low range, phi2
-     - S4A 0.26, S3A 0.52, S2B 0.56, S1B 1.05
-     - S4A 0.38, S3A 0.95, S2B 0.98, S1B 1.54
+     - S4A 0.26, S2B 0.59, S3A 0.63, S1B 1.07
+     - S4A 0.38, S2B 1.05, S3A 1.14, S1B 1.57
    * - high range, phi1
-     - S2A (PMOS half) 0.30, S2B 0.40, S1A 0.78, S1B 0.96
-     - S2A (PMOS half) 0.43, S2B 0.76, S1A 1.09, S1B 1.39
+     - S2A (PMOS half) 0.30, S2B 0.42, S1A 0.79, S1B 0.98
+     - S2A (PMOS half) 0.43, S2B 0.82, S1A 1.10, S1B 1.42
    * - high range, phi2
      - S4B 0.48, S5 0.69, S3A (PMOS half) 0.72
-     - S4B 0.78, S3A (PMOS half) 1.04, S5 1.22
+     - S4B 0.79, S3A (PMOS half) 1.04, S5 1.22
+
+The first phase after en is the one exception to this order. The VCO gives
+phi1 about 0.3 ns after en crosses mid-supply, while g4a falls about 1 ns
+after it, behind the en Schmitt trigger and the AOI. In the low range S2A
+and S3B therefore close up to 0.4 ns before S4A opens at the first phi1,
+and about 2 mA flows from VOUT to vss for that time.
 
 The refresh latches and the latch of S3A hold their state while their bottom
 plate moves (the S3A latch through the whole high range), so their devices
@@ -183,8 +253,9 @@ the refresh latches is as fast as a phase edge.
 Device count
 ------------
 
-117 MOS in the vdrv domain (buffers and Schmitt inputs, decode, plain
-drivers, four turn-on delays, soft start) and 28 in the two domains (five
-latches of four, three output inverters, two refresh switches), 145 in all
-against 316 in the first cut, with ten 40 fF coupling capacitors, two
-bootstrap capacitors, the ramp capacitor and four 20 fF delay capacitors.
+119 MOS in the vdrv domain (buffers and Schmitt inputs, decode, plain
+drivers, four turn-on delays, soft start, two refresh holds) and 34 in the
+two domains (five latches of four, three output inverters, two refresh
+switches, three hold pairs), 153 in all against 316 in the first cut, with
+ten 40 fF coupling capacitors, two bootstrap capacitors, the ramp capacitor
+and four 20 fF delay capacitors.

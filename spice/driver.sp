@@ -186,6 +186,12 @@ xm_sw_a_cn sw_a_c sw_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102
 xm_sw_a_cp sw_a_c sw_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_a_t sw_a_t a_x cap_cmim w=5.2u l=5.2u  $ 40 ff, several times the latch node, so an edge kicks the nodes apart by most of vdrv
 xc_sw_a_c sw_a_c a_pre cap_cmim w=5.2u l=5.2u
+* held off whenever phi1 is low, en low included, since no edge arrives to set a latch that
+* powered up on. the cascode keeps the hold node below vdrv, so the lower device stays within
+* 1.6 v while sw_a_t rides at boot_a. the hold node gets no capacitor: it charges from sw_a_t
+* through the cascode and would take part of every kick.
+xm_sw_a_cascode sw_a_t vdrv sw_a_hold cb_a sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_a_hold sw_a_hold p1b cb_a cb_a sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g2a_drv_n g2a sw_a_c cb_a cb_a sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g2a_drv_p g2a sw_a_c boot_a boot_a sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_ref_a_tn ref_a_t ref_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -194,6 +200,9 @@ xm_ref_a_cn ref_a_c ref_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 xm_ref_a_cp ref_a_c ref_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_ref_a_t ref_a_t g4a cap_cmim w=5.2u l=5.2u
 xc_ref_a_c ref_a_c g4a_pre cap_cmim w=5.2u l=5.2u
+* held on while g4a_pre is low. ref_a_t is high only while cb_a is grounded, so it never
+* lifts the drain of this vdrv-domain pmos above its well.
+xm_ref_a_hold ref_a_t g4a_pre vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * the refresh switch has its own latch, following s4a, so it never joins vdrv to a raised boot node
 xm_refresh_a boot_a ref_a_c vdrv boot_a sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -205,6 +214,8 @@ xm_sw_b_cn sw_b_c sw_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102
 xm_sw_b_cp sw_b_c sw_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_b_t sw_b_t g1b_x cap_cmim w=5.2u l=5.2u
 xc_sw_b_c sw_b_c g1b_pre cap_cmim w=5.2u l=5.2u
+xm_sw_b_cascode sw_b_t vdrv sw_b_hold cb_b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm_sw_b_hold sw_b_hold g1b_pre cb_b cb_b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_g2b_drv_n g2b sw_b_c cb_b cb_b sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm_g2b_drv_p g2b sw_b_c boot_b boot_b sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm_sw_c_tn sw_c_t sw_c_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -213,6 +224,9 @@ xm_sw_c_cn sw_c_c sw_c_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.10
 xm_sw_c_cp sw_c_c sw_c_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_sw_c_t sw_c_t c_x cap_cmim w=5.2u l=5.2u
 xc_sw_c_c sw_c_c c_pre cap_cmim w=5.2u l=5.2u
+* wider hold, against the short pull-up of the s3a latch
+xm_sw_c_cascode sw_c_t vdrv sw_c_hold cb_b sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xm_sw_c_hold sw_c_hold p2b cb_b cb_b sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_g3a_drv_n g3a sw_c_c cb_b cb_b sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_g3a_drv_p g3a sw_c_c boot_b boot_b sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_ref_b_tn ref_b_t ref_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -221,6 +235,7 @@ xm_ref_b_cn ref_b_c ref_b_t cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 xm_ref_b_cp ref_b_c ref_b_t boot_b boot_b sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_ref_b_t ref_b_t g4b cap_cmim w=5.2u l=5.2u
 xc_ref_b_c ref_b_c g4b_pre cap_cmim w=5.2u l=5.2u
+xm_ref_b_hold ref_b_t g4b_pre vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_refresh_b boot_b ref_b_c vdrv boot_b sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends
