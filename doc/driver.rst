@@ -167,8 +167,8 @@ body at vss.
   latch node rides at boot_x. The node has no capacitor, because it charges
   from the latch node through the cascode at every kick.
 - The refresh hold PMOS sits in the vdrv well. Its drain, ref_x_t, is high
-  only while the plate is grounded, so the drain junction never
-  forward-biases.
+  only while the plate is grounded, and block runs put it at most 0.16 V
+  above vdrv, too little for the drain junction to conduct.
 - Coupling and bootstrap capacitors are MIM and carry up to 2.1 V.
 
 Soft start

@@ -200,8 +200,8 @@ xm_ref_a_cn ref_a_c ref_a_t cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0
 xm_ref_a_cp ref_a_c ref_a_t boot_a boot_a sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc_ref_a_t ref_a_t g4a cap_cmim w=5.2u l=5.2u
 xc_ref_a_c ref_a_c g4a_pre cap_cmim w=5.2u l=5.2u
-* held on while g4a_pre is low. ref_a_t is high only while cb_a is grounded, so it never
-* lifts the drain of this vdrv-domain pmos above its well.
+* held on while g4a_pre is low. ref_a_t is high only while cb_a is grounded, so the drain
+* of this vdrv-domain pmos stays within about 0.2 v of its well.
 xm_ref_a_hold ref_a_t g4a_pre vdrv vdrv sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * the refresh switch has its own latch, following s4a, so it never joins vdrv to a raised boot node
 xm_refresh_a boot_a ref_a_c vdrv boot_a sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
