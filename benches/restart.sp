@@ -7,7 +7,7 @@ restart: 2 us idle with en low at 1 uA, then en and 50 uA
 .include spice/labile_tile.sp
 .include benches/fixture.sp
 .param load_ua=50
-.param t_enable=2u tstop={t_enable + 28u}
+.param t_enable=2u tstop={t_enable + 24u}
 
 * supply up and vout charged, everything else from the natural operating point
 v_supply supply 0 {vdd}
@@ -21,9 +21,9 @@ v_load load_control 0 pwl(0 1 {t_enable} 1 {t_enable + 1n} {load_ua})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(en_control) v(load_control)
+save v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(en_control) v(load_control) i(v_load_probe)
 run
 rusage tranpoints trantime
-wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(en_control) v(load_control)
+wrdata wave.txt v(vout) v(vref) v(xdut.phi1) v(xdut.vctrl) v(en_control) v(load_control) i(v_load_probe)
 .endc
 .end

@@ -337,6 +337,7 @@ proc post::main {argv} {
             wave::report settle_us [post::startup_us $data]
         }
         restart {
+            # 400 pf of c_out and the fixture's 20 pf, nominal: the cap corners move it by 10 %
             dict for {name value} [post::restart $data 420e-12] {
                 wave::report $name $value
             }
