@@ -430,3 +430,35 @@ from it, but a run that drives vctrl that low (a burst after a large droop,
 or a start that runs away) can stay there. This is open; a lower itrack
 limit or a clamp on the bottom of vctrl are the candidates.
 
+
+Converter shorted while en is low
+---------------------------------
+
+A deck that started from the natural operating point with en low and VOUT
+charged to 0.50 V (typical, low range, no ``.ic`` on any latch, plate or boot
+node) showed VOUT falling to 1 mV within 0.2 us. At that operating point S2B
+and S3A were closed and several domain latches sat at mid-rail, so VOUT was
+shorted to vss through them and the bottom-plate switches that en holds
+closed. In the high range four latches sat at mid-rail (g2a at 1.15 V, g2b at
+1.05 V) and VOUT fell to 0 V as well. The coupled latches take their state
+only from input edges, and with en low no edge arrives. The settled benches
+hid it, because their ``.ic`` lines set every latch to the state that en low
+is meant to leave.
+
+A reset of the switch latches driven from the refresh latch, as first
+planned, was still on when the first phi1 came 0.3 ns after en (g4a falls
+about 1 ns after en), ate that edge and left the S2A latch at mid-rail for
+about 1.5 ns. In the high range a missed S2B edge followed by an off edge on
+a latch already off put 2.02 V on the sw_b devices. A reset weak enough to
+let an edge through could not flip a latch that powered up wrong, because
+the latch pull-ups carry up to 155 uA at the fast corner.
+
+Each latch is now held in its idle state by a device that conducts only
+while the latch's own input is at its idle level (see the gate driver
+document, idle state), so the hold never opposes a kick and draws no static
+current. In block runs with en low, VOUT given by ``.ic`` only, every switch
+but S4A and S4B was open at every corner in both ranges, and VOUT fell by at
+most 0.1 mV in 2 us (off-switch leakage at the fast corner). Latches started
+in the opposite state had every switch gate off within 3.3 ns. The
+``restart`` bench now starts from the natural operating point with en low
+and VOUT charged, and its rows are in the README. The driver has 153 MOS.

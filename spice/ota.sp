@@ -59,6 +59,13 @@ xm_rise_diode rise_mirror rise_mirror vctl vctl sg13_lv_pmos w=1u l=1u as=0.34p 
 xm_rise_three rise_b rise_mirror vctl vctl sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm_droop_hold droop_b ready vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_rise_hold rise_b ready vctl vctl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the comparator's nodes carry tens of na, so each has 10 ff to give it a defined charge; without
+* them the transient stopped on the nan at the fast corner
+xc_window_tail window_tail vss cap_cmim w=2.6u l=2.6u
+xc_droop_mirror droop_mirror vctl cap_cmim w=2.6u l=2.6u
+xc_droop_b droop_b vctl cap_cmim w=2.6u l=2.6u
+xc_rise_mirror rise_mirror vctl cap_cmim w=2.6u l=2.6u
+xc_rise_b rise_b vctl cap_cmim w=2.6u l=2.6u
 
 * droop
 * starved pull-down, since droop_b sits between the rails while the error is near the threshold
