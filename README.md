@@ -30,26 +30,18 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 ## Status
 
 All five blocks are at their second cut, and the whole converter regulates at
-50 uA in both ranges at the typical, slow and fast corners. The driver has 145
-MOS and the converter 257. The driver now sets the order in which the switches
-close at each phase start (bottom plates first) and keeps the latches that
-hold a state through a bottom-plate move short. In block runs of the tile
-and driver this took the worst terminal pair from 1.71 and 1.78 V to 1.45
-and 1.54 V at the fast corner, and to 1.47 V at most at any corner in the low
-range (see the design notes, domain latch overstress). The converter's own
-stress runs stop on the NaN during the soft start, so the stress row has no
-converter figure on this revision. The ripple capacitor of the loop is 1 pF,
-so the clock no longer steers itself within a period at 100 uA, the 100 uA
-runs settle at every corner and the ripple row is met (46.6 mV at the fast
-corner). A cold start holds the loop at a start point until the soft start
-is done (see the control loop document). The load step's
-droop is still above 100 mV, and open start-up cases remain at light load and
-over a charged VOUT. Runs still stop on the OSDI NaN: the settled benches at 50
-uA and above take a 0.5 ns step bound, under which the runs of the rows that
-must be met finish, and the longer benches keep 1 ns and lose some corners to
-the NaN. The light-load points (1 uA and no load) need hours and run outside
-CI through `make light`. Everything unmet stands in `signoff/pending` with its
-reason. Nothing is drawn.
+10 to 100 uA in both ranges at the typical, slow and fast corners. The driver
+has 153 MOS, the OTA 38 and the converter 282. Every floating latch of the
+driver is held in its idle state while its input is idle, so with en low
+only the two bottom-plate switches conduct, whatever the latches powered up
+in (see the design notes, converter shorted while en is low). A window
+comparator beside the OTA gives the loop a large-signal path whose speed does
+not depend on the switching frequency (see the control loop document), which
+took the load-step droop at the fast corner from 183.5 mV to about 90 to
+100 mV. Every converter bench takes a 0.3 ns step bound. The light-load
+points (1 uA) need hours and run outside CI through `make light`. Everything
+unmet stands in `signoff/pending` with its reason. Nothing is drawn, and the
+real-number model is not built.
 
 ## Results
 
@@ -108,12 +100,12 @@ vout-side input device drawn at half width) is caught by function_typ:
 
 | Block | MOS before | MOS now | Notes |
 |---|---|---|---|
-| tile | 13 | 13 | S4A and S4B widened from 8 to 32 um |
-| driver | 316 | 145 | coupled latches, soft start, 2:1 start in either range, turn-on order, Schmitt inputs |
-| vco | 82 | 60 | single tails, hysteretic squaring, one-stage dead time, itrack limit |
-| ota | 13 | 21 | start preset: three switches, a replica of four starvers, its mirror and enable, an inverter |
+| tile | 13 | 13 | |
+| driver | 145 | 153 | idle holds on every floating latch |
+| vco | 60 | 60 | 10 fF on each dead-time node |
+| ota | 21 | 38 | window comparator, droop and rise currents |
 | bias | 18 | 18 | |
-| converter | 442 | 257 | |
+| converter | 257 | 282 | |
 
 ## Simulation cost
 
@@ -214,7 +206,10 @@ make test    # measurement tests, signoff run on every configuration, and the pe
 `make typ` runs the `convert` and `ripple` benches at the typical corner in
 both ranges and `efficiency` in the low range through `signoff sim`, and
 prints their figures. `make light` runs the light-load points that CI stops
-early (see below); it takes many CPU hours.
+early (see below); it takes many CPU hours. `make crossed` runs the shortest
+bench of each block (`convert` in both ranges for the converter's blocks,
+`bias_start` for the bias) at the corners that cross the locked ones (see
+crossed corners below); it takes about an hour of CPU.
 
 ## Layout of the repository
 
@@ -224,5 +219,5 @@ early (see below); it takes many CPU hours.
 | `benches/` | plain ngspice decks, one per sign-off bench, and the shared fixture and settled start |
 | `scripts/` | Tcl measurements: `post.tcl` (period averages, settling, overshoot, losses), `stress.tcl` (largest voltage on any terminal pair) |
 | `tests/` | tests of the measurements on waveforms with known answers (inputs in `tests/cases/`), and the planted faults (`tests/faults/`) |
-| `signoff/` | the locked limits, the configuration, the pending list, and `light/`, the same configuration with longer time-outs for `make light` |
+| `signoff/` | the locked limits, the configuration, the pending list, `light/`, the same configuration with longer time-outs for `make light`, and `crossed/`, the same configuration with four crossed corners for `make crossed` |
 | `doc/` | gate driver, control loop, design review table and design notes |
