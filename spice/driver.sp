@@ -192,6 +192,7 @@ xc_sw_a_c sw_a_c a_pre cap_cmim w=5.2u l=5.2u
 * through the cascode and would take part of every kick.
 xm_sw_a_cascode sw_a_t vdrv sw_a_hold cb_a sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_sw_a_hold sw_a_hold p1b cb_a cb_a sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc_sw_a_hold sw_a_hold cb_a cap_cmim w=1.14u l=1.14u  $ 2 ff, the smallest unit: the hold node floated between kicks and the transient stopped on the nan there, while 10 ff took part of every kick
 xm_g2a_drv_n g2a sw_a_c cb_a cb_a sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_g2a_drv_p g2a sw_a_c boot_a boot_a sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_ref_a_tn ref_a_t ref_a_c cb_a cb_a sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -216,6 +217,7 @@ xc_sw_b_t sw_b_t g1b_x cap_cmim w=5.2u l=5.2u
 xc_sw_b_c sw_b_c g1b_pre cap_cmim w=5.2u l=5.2u
 xm_sw_b_cascode sw_b_t vdrv sw_b_hold cb_b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_sw_b_hold sw_b_hold g1b_pre cb_b cb_b sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc_sw_b_hold sw_b_hold cb_b cap_cmim w=1.14u l=1.14u
 xm_g2b_drv_n g2b sw_b_c cb_b cb_b sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm_g2b_drv_p g2b sw_b_c boot_b boot_b sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm_sw_c_tn sw_c_t sw_c_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -227,6 +229,7 @@ xc_sw_c_c sw_c_c c_pre cap_cmim w=5.2u l=5.2u
 * wider hold, against the short pull-up of the s3a latch
 xm_sw_c_cascode sw_c_t vdrv sw_c_hold cb_b sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm_sw_c_hold sw_c_hold p2b cb_b cb_b sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xc_sw_c_hold sw_c_hold cb_b cap_cmim w=1.14u l=1.14u
 xm_g3a_drv_n g3a sw_c_c cb_b cb_b sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_g3a_drv_p g3a sw_c_c boot_b boot_b sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_ref_b_tn ref_b_t ref_b_c cb_b cb_b sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
