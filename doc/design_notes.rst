@@ -462,3 +462,23 @@ most 0.1 mV in 2 us (off-switch leakage at the fast corner). Latches started
 in the opposite state had every switch gate off within 3.3 ns. The
 ``restart`` bench now starts from the natural operating point with en low
 and VOUT charged, and its rows are in the README. The driver has 153 MOS.
+
+With the holds and the window comparator of the control loop, converter
+runs at the fast corner stopped on the OSDI NaN at the 0.3 ns bound far more
+often than before: ``ripple`` in the low range at 2.45 us, ``step`` in the
+low range at 40.9 us, ``restart`` in the high range at 2.31 us, and ``convert``
+at the crossed corner with fast devices and opposite passives in the high
+range at 7.18 us. ngdebug named only vin_line, the first node in order.
+Attempts:
+
+1. 10 fF on the comparator's nodes, which carry tens of nanoamperes (tail,
+   both mirror diodes and both outputs): ``ripple`` finished (46.5 mV), the
+   ``restart`` stop moved from 2.31 to 6.51 us, and two of four step runs
+   of the sweep at the fast corner still stopped. The capacitors also
+   slowed the comparator, and the droop at the fast corner rose from about
+   92 to about 105 mV.
+2. The smallest MIM unit (2 fF) on the three hold nodes between a cascode
+   and its hold device, the kind of node where the first driver stopped:
+   ``convert`` at the crossed fast corner in the high range finished
+   (3.53 mV), and ``convert`` at typical stayed at 1.16 and 2.63 mV, so S3A
+   still closes in every phase.

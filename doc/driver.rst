@@ -164,8 +164,11 @@ body at vss.
 - The cascode of a switch-latch hold keeps the node between the two devices
   below vdrv less a threshold, so the lower device, whose gate swings
   between vss and vdrv, sees no more than about 0.9 V at its drain while the
-  latch node rides at boot_x. The node has no capacitor, because it charges
-  from the latch node through the cascode at every kick.
+  latch node rides at boot_x. The node carries only the smallest MIM unit
+  (2 fF), because it charges from the latch node through the cascode at
+  every kick and 10 fF took enough of the kick that S3A stayed open. Without
+  it, converter runs at the fast corner stopped on the NaN (see the design
+  notes, converter shorted while en is low).
 - The refresh hold PMOS sits in the vdrv well. Its drain, ref_x_t, is high
   only while the plate is grounded, and block runs put it at most 0.16 V
   above vdrv, too little for the drain junction to conduct.
