@@ -147,6 +147,33 @@ rows, so the long runs at the end (start-up at the fast corner and the two
 stress runs) set the end; the fast high-range start-up run was stopped by its
 20-minute time-out.
 
+## Where the load step lands
+
+The droop depends on where in the clock period the load step lands. The
+`step` bench starts its step 8 estimated periods after a settled start and
+prints where it landed (`phase_pct`, the share of the phi1 period since the
+last phi1 edge). Outside CI, the step was swept over four points of the
+10 uA period at the fast corner in both ranges, with scratch copies of the
+`step` deck of this revision (before the 2 fF hold-node capacitors of the
+driver) that start the step after 3 to 3.75 estimated periods and stop 6 us
+after it. The droop is taken from the mean of VOUT over the last two periods
+before the step to the lowest VOUT after it.
+
+| Range | Phase of the step | Droop | Note |
+|---|---|---|---|
+| low | 10 % | 104.4 mV or more | stopped on the NaN 2.1 us after the step; lowest VOUT up to the stop |
+| low | 35 % | 106.3 mV | |
+| low | 59 % | 104.8 mV | |
+| low | 84 % | 76.1 mV | stopped on the NaN 4.3 us after the step |
+| high | 15 % | 103.8 mV | |
+| high | 40 % | 100.8 mV | |
+| high | 64 % | 92.5 mV | |
+| high | 88 % | 101.9 mV | |
+
+The worst is at least 106.3 mV in the low range and 103.8 mV in the high range, and
+the spread is 30.2 and 11.3 mV. The sign-off run's steps landed where the
+results table says.
+
 ## Light loads
 
 The 1 uA points of vout_error, vout_error_mismatch and stability, and the
