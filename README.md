@@ -176,36 +176,51 @@ results table says.
 
 ## Light loads
 
-The 1 uA points of vout_error, vout_error_mismatch and stability, and the
-quiescent current at no load, need 0.5 to 3 ms of converter time, which at
-about 1,000 points a microsecond and 5.5 ms a point is one to five CPU hours a
-run. CI stops each of them after 2 us of converter time (`span_us` in
+The 1 uA points of vout_error, vout_error_mismatch and stability need 0.5 to
+1.8 ms of converter time. At the 1 ns bound that `make light` keeps, a
+finished 1 uA run cost about 600,000 points and 5,700 CPU s, and at the
+0.3 ns bound of the sign-off benches it would cost about three times as much.
+CI stops each of these points after 2 us of converter time (`span_us` in
 `benches/fixture.sp`), so they fail there and stand in `signoff/pending` with
-a `tool:` reason. `make light` runs exactly those points through `signoff
-sim` with `span_us` raised and every time-out forty times longer
-(`signoff/light/labile_tile.toml`).
+a `tool:` reason. The 10 and 100 uA points of the same rows are rows of the
+project's own, which gate CI. `make light` runs the 1 uA points through
+`signoff sim` with `span_us` raised and every time-out forty times longer
+(`signoff/light/labile_tile.toml`). The quiescent current no longer needs it,
+since the bench now takes the DC current of the stalled ring.
 
-`make light` was started once, on the revision before the start preset (the
-circuit of commit 2495fb6), beside that revision's sign-off run and at low
-priority with one job (`make light LIGHT="signoff sim
-signoff/light/labile_tile.toml -j 1"`). Its first point, `reg` at 1 uA at
-typical in the low range, finished: 601,616 points and 5,680 CPU s for 590 us
-of converter time, and a VOUT error of 1.95 mV (settled over its last eight
-periods), read by `scripts/post.tcl` from the run's wave file. The start
-preset is off in the settled benches, but that figure was not made on this
-revision. On the revision with the start preset (commit ec6613f) the six `reg`
-points at 1 uA were started at the lowest priority during the last minutes of
-its sign-off run; the slow
-low-range point stopped on the OSDI NaN at 65.6 us of converter time
-(834 CPU s), and the other five were stopped with no figure to free the
-machine for other runs (two after about 18 and three after about 34
-minutes). The other light-load points have no figure
-yet: the rest of `vout_error` and `vout_error_mismatch` at 1 uA (5 and 12
-runs of about 95 CPU minutes each), `stability` at 1 uA (6 runs of about 2.5
-hours) and `quiescent` (2 runs; the bench starts with vctrl at vctl, where
-block runs of the VCO found the ring stalled at typical, so it may not reach
-the two periods it needs). `make light` was not run on the present revision
-(switch order, 1 pF ripple capacitor).
+The only light-load figure is from an earlier revision (the circuit of
+commit 2495fb6, before the start preset): `reg` at 1 uA at typical in the
+low range, 1.95 mV, 601,616 points and 5,680 CPU s for 590 us of converter
+time. On the revision with the start preset (commit ec6613f) the slow
+low-range `reg` point stopped on the OSDI NaN at 65.6 us of converter time,
+and five others were stopped with no figure. `make light` was not run on the
+present revision: each point costs hours, and the machine of this revision's
+work was needed idle for the CI run whose wall time the README gives. So
+there is no run yet that shows the window comparator staying off at 1 uA
+with a 10 mV reference step, nor a 1 uA start; the control loop document
+gives the thresholds against which this must be checked.
+
+## Crossed corners
+
+`make crossed` runs `convert` in both ranges and `bias_start` at four
+corners that cross the locked ones. It was run once on this revision, outside
+CI, before the 2 fF hold-node capacitors of the driver; the one run that
+stopped was repeated after them.
+
+| Corner | Process, supply, temperature, res, cap | convert, low / high range | bias_start |
+|---|---|---|---|
+| slow_high_supply | ss, 1.26 V, -20 C, wcs, bcs | 0.14 / 1.30 mV | 2.70 us |
+| fast_low_supply | ff, 1.14 V, 85 C, bcs, bcs | 2.74 / 5.25 mV | 0.62 us |
+| slow_passives_opposite | ss, 1.14 V, -20 C, bcs, wcs | 0.84 / 2.69 mV | 1.91 us |
+| fast_passives_opposite | ff, 1.26 V, 85 C, wcs, wcs | 2.01 / 3.53 mV | 0.76 us |
+
+Every figure meets its row (25 mV and 10 us). The high-range run at
+fast_passives_opposite stopped on the OSDI NaN at 7.18 us before the
+hold-node capacitors and gave 3.53 mV after them. On the revision before,
+the start point taken from the supply had failed at two crossings (see the
+design notes, start point at crossed corners); the start point now reads the
+process from the kit. Temperature crossings (ss at 85 C, ff at -20 C) are not
+run, because no `.param` can see the temperature.
 
 ## Tools
 
