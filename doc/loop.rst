@@ -97,6 +97,12 @@ With VOUT at VREF both outputs are off and draw no current from vctrl, so the
 window sets no offset at 1 uA, where the OTA's own transconductance is below
 0.1 uS.
 
+Each node of the comparator carries 10 fF, because the converter's
+transient stopped on the NaN at those nanoampere nodes at the fast corner
+without them (see the design notes, converter shorted while en is low). The
+capacitors slow the comparator by several tens of nanoseconds, which cost
+about 10 mV of droop at the fast corner.
+
 The rise current is small on purpose. A rise half that sourced 0.8 uA
 into vctrl drove the droop half into a limit cycle after the load step (see
 the design notes, load step droop).
