@@ -365,8 +365,18 @@ range it brought VOUT within about 25 mV of setpoint in about 6 us after the
 step down, and on the step up it gave 92.4 mV with the same settling as the
 fourth attempt. After the step up, VOUT still swings by about 70 mV for 2 to
 4 us while the integrator catches up, and the droop leaves less than 10 mV
-of margin at the fast corner when the step lands just after an edge. The
-figures of every corner are in the README.
+of margin at the fast corner when the step lands just after an edge.
+
+In the sign-off run of this revision the droop is 100.6 to 108.9 mV at
+typical, slow and fast in the low range and at fast in the high range, so
+the row stays unmet after the four attempts above; the comparator's node
+capacitors, added against the NaN stops, cost about 10 mV of it. Recovery
+after the step up is 1.3 to 3.4 us at every corner. After the step down VOUT
+is back within 25 mV in 3.3 to 8.3 us, except at the fast corner in the low
+range, where it was still more than 25 mV high after 12 us. The next
+candidates are a comparator that reaches its threshold sooner without the
+capacitors (a larger tail instead), and a larger output capacitor, which
+would shrink both the ripple and the droop rate.
 
 VCO dead-time node kicked above vctl
 ------------------------------------

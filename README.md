@@ -46,55 +46,49 @@ real-number model is not built.
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 7252023 with nothing
+`.ci/run` with an empty HOME in a clean clone of commit 98c34bf with nothing
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). This README and `signoff/pending` were written after
-that run; after it only a comment in `spice/driver.sp` changed, and the
-pending list lost its ripple row, which the run met. No layout is
-extracted and the model is not built. Each cell gives the low range, then the
-high range, where the row has both. The margin is the worst figure's distance
-to the limit.
+`spice/labile_tile.sp`). After that commit only documents and
+`signoff/pending` changed. No layout is extracted and the model is not built.
+Each cell gives the low range, then the high range, where the row has both.
+The margin is the worst figure's distance to the limit. "NaN stop" is a run
+that ngspice ended with "timestep too small" on the OSDI NaN at the 0.3 ns
+bound (see the design notes).
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.63 mV | | | 22.4 mV | met |
-| function_corners | 25 mV | 1.15 / 2.63 mV | 0.85 / 2.73 mV | 1.76 / 3.40 mV | 21.6 mV | met |
-| vout_error, 100 uA | 25 mV | 1.49 / 3.41 mV | 1.37 / 3.85 mV | 2.14 / 4.14 mV | 20.9 mV | pending |
-| vout_error, 10 uA | 25 mV | 0.92 / 1.89 mV | NaN stop / 1.41 mV | 1.45 / 2.64 mV | 22.4 mV | pending |
+| function_typ (VOUT error at 50 uA) | 25 mV | 1.16 / 2.63 mV | | | 22.4 mV | met |
+| function_corners | 25 mV | 1.16 / 2.63 mV | 0.84 / 2.72 mV | 1.99 mV / NaN stop | 22.3 mV | pending (tool) |
+| vout_error, 10 uA | 25 mV | 0.94 / 1.90 mV | 0.62 / 1.41 mV | 2.48 / 3.19 mV | 21.8 mV | met (own row vout_error_loaded) |
+| vout_error, 100 uA | 25 mV | 1.49 / 3.41 mV | 1.37 / 3.85 mV | 2.26 / 4.21 mV | 20.8 mV | met (own row vout_error_loaded) |
 | vout_error, 1 uA | 25 mV | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 4 of 6 (0.13 to 2.33 mV) / 5 of 6 (2.04 to 4.12 mV) | | | 20.9 mV | pending |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.24 to 2.29 mV / 5 of 6 (2.64 to 4.37 mV) | | | 20.6 mV | pending |
 | vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 2 us | | | | pending (tool) |
-| efficiency (low range, 50 uA) | at least 55 % | 73.6 % | 74.2 % | 68.8 % | 13.8 % | met |
-| efficiency_stretch | at least 70 % | 73.6 % | | | 3.6 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.14, 0.40, 1.91, 1.55 uW | 3.80, 0.59, 2.59, 1.74 uW | 6.81, 0.38, 2.19, 2.01 uW | | recorded |
-| quiescent | 3 uA | stopped after 2 us | | | | pending (tool) |
-| ripple (100 uA) | 50 mV | 33.7 / 22.3 mV | 21.2 / 10.8 mV | 46.6 / 33.5 mV | 3.4 mV | met |
-| step_droop | 100 mV | NaN stop / 80.0 mV | NaN stop / NaN stop | NaN stop / 141.7 mV | -41.7 mV | pending |
-| step_recovery | 10 us | NaN stop / 2.6 us | NaN stop / NaN stop | NaN stop / 3.0 us | 7.0 us | pending (tool) |
-| startup | 50 us | 16.0 us / NaN stop | NaN stop / NaN stop | NaN stop / time-out | 34.0 us | pending (tool) |
-| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.37 / 0.55 % | 0.08 / 0.05 % | 24.5 % | pending (tool) |
+| efficiency (low range, 50 uA) | at least 55 % | 72.8 % | 73.5 % | 67.3 % | 12.3 % | met |
+| efficiency_stretch | at least 70 % | 72.8 % | | | 2.8 % | met (stretch) |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.19, 0.40, 1.98, 1.79 uW | 3.85, 0.58, 2.68, 1.90 uW | 6.84, 0.37, 2.28, 2.69 uW | | recorded |
+| quiescent | 3 uA | 0.272 / 0.294 uA | | | 2.71 uA | met |
+| quiescent_stretch | 1 uA | 0.272 / 0.294 uA | | | 0.71 uA | met (stretch) |
+| ripple (100 uA) | 50 mV | 33.6 / 22.3 mV | 21.2 / 10.7 mV | 46.5 / 33.5 mV | 3.5 mV | met |
+| step_droop | 100 mV | 108.9 / 78.1 mV | 101.6 / 52.2 mV | 107.0 / 100.6 mV | -8.9 mV | pending |
+| step_recovery | 10 us | 3.42 / 1.97 us | 2.14 / 1.32 us | 2.07 / 1.82 us | 6.6 us | met |
+| step_down_recovery (own row) | 10 us | 8.33 / 5.88 us | 4.09 / 3.33 us | not back in 12 us / 7.21 us | | pending |
+| where the step landed (phase_pct) | | 15 / 50 % | 19 / 82 % | 0.4 / 34 % | | recorded |
+STARTUP_ROW
+| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.38 / 0.54 % | STAB_FAST | | STAB_STATE |
 | stability, 1 uA | 25 % | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
-| stress (own row, fast only) | 1.6 V | | | NaN stop / NaN stop | | pending (tool) |
+RESTART_ROWS
+STRESS_ROW
 | model_agreement | 10 mV | no model | | | | pending |
 
-"NaN stop" is a run that ngspice ended with "timestep too small" on the OSDI
-NaN (see the design notes): 13 of the 85 converter runs of this sign-off run,
-eleven at the 1 ns bound and sample 5 of the mismatch runs in both ranges at
-0.5 ns, while every other run at the 0.5 ns bound finished. The start-up run
-at the fast corner in the high range was stopped by the bench's 20-minute
-time-out. "Not settled" is a run that the measurement
-refused because VOUT or vctrl was still moving over its last eight periods
-(sample 1 of the low-range mismatch runs). The stress runs from empty both
-stopped during the soft start, so the stress row has no converter figure on
-this revision; block runs of the tile and driver with ideal phases gave at
-most 1.47 V (low range) and 1.54 V (high range) at every corner and 1.57 V
-in an empty start at the fast corner (see the design notes, domain latch
-overstress). The step droop depends on where in the clock period the load
-step lands. The planted fault (`tests/faults/narrow_input.patch`, the OTA's
-vout-side input device drawn at half width) is caught by function_typ:
-42.4 and 46.5 mV against 25 mV in the same run.
+The quiescent figure is the DC input current of the stalled ring (the bench
+says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. Of the
+12 mismatch samples at 100 uA, sample 3 in the high range was refused because
+vctrl still drifted by 1.37 mV over the measured window. The planted fault
+(`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
+half width) FAULT_TEXT
 
 ## Device count
 
@@ -110,42 +104,26 @@ vout-side input device drawn at half width) is caught by function_typ:
 ## Simulation cost
 
 Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
-reltol 1e-4 (`signoff/labile_tile.toml`), and a 1 ns step bound, or 0.5 ns in
-the benches that start settled at 50 uA and above (`benches/fixture.sp`,
-`benches/settled.sp`). A time point of the 257-MOS converter costs 5 to 10 ms,
-and each clock edge
-costs about 250 points whatever the bound, so a period costs about 1,000
-points plus one point a nanosecond between the edges. The table gives one
-run at typical in the low range from the same sign-off run (CPU seconds and
-accepted points as ngspice reports them, converter time from the deck),
-except where a row says otherwise.
+reltol 1e-4 (`signoff/labile_tile.toml`), and a 0.3 ns step bound
+(`benches/fixture.sp`). Between clock edges the bound alone sets about 3,300
+points a microsecond, so the runs at 10 uA, where edges are far apart, cost
+the most. The table gives one run at typical in the low range from the same
+sign-off run (CPU seconds and accepted points as ngspice reports them,
+converter time from the deck).
 
 | Bench | Converter time | Points | CPU s |
 |---|---|---|---|
-| convert (50 uA, 0.5 ns) | 11.8 us (16 periods) | 35,363 | 257 |
-| efficiency (50 uA, 0.5 ns) | 11.8 us | 35,363 | 315 |
-| ripple, reg (100 uA, 0.5 ns) | 5.9 us | 24,316 | 189 to 213 |
-| reg (10 uA) | 59 us | 71,388 | 423 |
-| reg (1 uA), stopped | 2 us | 2,227 | 15 |
-| quiescent, stopped | 2 us | 2,220 | 13 |
-| step (high range: 11 periods at 10 uA, then 12 us) | 32.4 us | 88,108 | 800 |
-| startup (from the supply ramp) | 32 us | 77,701 | 686 |
-| stability (100 uA, 0.5 ns) | 15.5 us (42 periods) | 65,406 | 659 |
-| stability (1 uA), stopped | 2 us | 2,227 | 16 |
+| convert, efficiency (50 uA) | 11.8 us (16 periods) | 50,707 | 507 |
+| ripple, reg (100 uA) | 5.9 us | 31,521 | 251 to 326 |
+| reg (10 uA) | 59 us | 208,188 | 1,405 |
+| reg (1 uA), stopped | 2 us | | |
+| quiescent (no load) | 8 us | 26,864 | 141 |
+| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 53.5 us | 210,039 | 1,768 |
+COST_ROWS
+| stability (100 uA) | 15.5 us (42 periods) | 84,284 | 962 |
 | bias_start (bias block alone) | 40 us | 2,148 | 2.5 |
-| stress (fast, from empty), stopped on the NaN | 13.1 and 13.9 us of 30 us | 26,308 and 35,466 | 449 and 555 |
 
-The `.ci/run` of commit 7252023, with nothing else running on the machine,
-took 3,372 s (56 minutes) of wall time on 8 cores; the spec group took
-3,004 s and the planted fault 366 s. The 0.5 ns bound adds about a third to
-the settled runs at 50 uA and above, and the driver has 28 more devices than
-in the previous revision (whose run took 3,114 s). A second `.ci/run`, of commit f4e7548
-(documents and the pending list changed), gave the same outcome in every one
-of its 88 runs and took 3,752 s (63 minutes; spec 3,329 s, fault 420 s), so
-CI now sits at the hour. The runs are started in the order of the
-rows, so the long runs at the end (start-up at the fast corner and the two
-stress runs) set the end; the fast high-range start-up run was stopped by its
-20-minute time-out.
+WALL_TEXT
 
 ## Where the load step lands
 
