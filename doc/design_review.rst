@@ -337,3 +337,87 @@ made on the converter's present driver.
      - None. The range changes once, at the end of the soft start, and
        the charge is small.
      - review block run only
+
+Large-signal loop review
+------------------------
+
+The large-signal path of the control loop was reviewed in its first cut (the
+droop half of the window comparator, its 1 uA boost and the 0.3 uA memory
+source, without the rise current, the tail feed or the node capacitors) by a
+reader who had no part in it and had the requirements, the architecture, the
+control loop document and the netlists. The reader made four converter runs
+(step at fast and typical in the low range and at fast in the high range,
+start-up at fast in the high range) and used a surrogate converter of the
+real bias, OTA and VCO around ideal switches and the same capacitors, which
+came within 2.5 mV of the converter's droop, for the 1 uA cases and for
+phase sweeps. Found sound: the ripple at 100 uA does not trip the comparator
+(9 to 12 mV of margin at three sigma, and more than 100 ns of overdrive is
+needed), the release at the end of the soft start in the high range (the
+boost never fired; VOUT overshot 85 mV and settled in 13.9 us from the
+supply ramp at fast), a start at 1 uA (no worse than case 17), the boost
+current at the top of the range, stress on the new devices (under 1.3 V) and
+floating nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Step down from 100 to 10 uA at fast and typical in the low range:
+       VOUT rises 82 and 63 mV and is still 36 and 31 mV high 12 us later,
+       with or without the path, because the integrator slews on itrack,
+       which falls as soon as vctrl rises.
+     - high
+     - A rise half that feeds 0.3 uA into vctrl once VOUT is n U_T ln 3
+       above VREF. A larger rise current drove the droop half into a limit
+       cycle (design notes, load step droop). In the sign-off run the step
+       down settles in 3.3 to 8.3 us, except at fast in the low range,
+       which is still open.
+     - ``step`` (step_down_recovery), every corner, both ranges
+   * - 24
+     - Droop over 100 mV at the fast corner: 102.6 mV (low range, step 89 %
+       into the period) and 99.5 mV (high range). The threshold is
+       proportional to temperature (48.7 mV at fast, 33.6 mV at slow), the
+       comparator takes 91 to 239 ns to respond at the step's slope, and a
+       +10 mV comparator offset adds about 9 mV of droop.
+     - high
+     - Open. The tail feed took about 3 mV off; the node capacitors that the
+       NaN stops needed put about 10 mV back. A faster comparator, a
+       threshold that does not grow with temperature, or a larger output
+       capacitor are the candidates.
+     - ``step`` (step_droop) and the phase sweep in the README
+   * - 25
+     - 1 uA with a +10 mV reference step: the ripple trough sits 28.5 mV
+       (typical) and 22.3 mV (slow) below the new VREF against thresholds of
+       39.1 and 33.6 mV, about 2.8 sigma of the comparator's offset
+       (sigma 3.84 mV from 40 seeds). With a -12 mV offset at typical the
+       boost fired and the overshoot was 168 %. At ff, -20 C and 1.26 V
+       (inside the specified ranges, not a locked corner) the threshold is
+       30.6 mV and the boost fired every period for 445 us.
+     - medium
+     - Open. Gating the boost off below about 5 uA of load (from itrack)
+       would remove this case and allow a lower threshold for case 24.
+     - ``stability`` at 1 uA (make light, not run on this revision)
+   * - 26
+     - The memory source on the zero node lengthened the cycling after the
+       step (surrogate: recovery 3.9 us with it, 1.85 us without, droop
+       92.4 and 90.0 mV).
+     - low
+     - Not changed in this revision. The converter now also feeds the tail
+       and zero bias during a droop, which shortened the cycling by about
+       1 us in a converter run; the memory source should be tried without.
+     - ``step`` (step_recovery)
+   * - 27
+     - The control loop document cited a design note that did not exist,
+       claimed that the OTA is fast after a step down, and gave thresholds
+       from a different crossing of the comparator output.
+     - low
+     - The design notes now hold the load step droop, the claim is
+       replaced by the rise half, and the document says which crossing its
+       thresholds come from.
+     - this document

@@ -88,7 +88,10 @@ is held at its start point (``ready`` low) both outputs are held off.
      - 528 nA
 
 The figures come from a DC sweep of VOUT on the OTA and bias blocks with
-vctrl held at 0.9 V and 54 nA into itrack. The current out of vctrl includes
+vctrl held at 0.9 V and 54 nA into itrack. The thresholds are where the
+inverter output crosses half of vctl; where droop_b itself crosses half of
+vctl they are several millivolts wider (55.3 mV at fast), and they grow with
+temperature. The current out of vctrl includes
 the OTA's own tail, which the track source has raised. Each threshold must
 stay beyond half the output ripple (about 23 mV at the fast corner) plus the
 comparator's offset, so that the ripple never trips it in steady switching,
