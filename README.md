@@ -49,8 +49,11 @@ The figures below come from `signoff run signoff/labile_tile.toml`, run by
 `.ci/run` with an empty HOME in a clean clone of commit 98c34bf with nothing
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). After that commit only documents and
-`signoff/pending` changed. No layout is extracted and the model is not built.
+`spice/labile_tile.sp`). After that commit the documents and
+`signoff/pending` changed, the time-outs of `reg`, `startup` and `stability`
+were raised to 40, 40 and 30 minutes, and the `startup` and `restart` runs
+were shortened to 26 us and to 14 us after en; no run of those two benches
+at the new lengths has been made. The circuits did not change. No layout is extracted and the model is not built.
 Each cell gives the low range, then the high range, where the row has both.
 The margin is the worst figure's distance to the limit. "NaN stop" is a run
 that ngspice ended with "timestep too small" on the OSDI NaN at the 0.3 ns
@@ -75,8 +78,8 @@ bound (see the design notes).
 | step_recovery | 10 us | 3.42 / 1.97 us | 2.14 / 1.32 us | 2.07 / 1.82 us | 6.6 us | met |
 | step_down_recovery (own row) | 10 us | 8.33 / 5.88 us | 4.09 / 3.33 us | not back in 12 us / 7.21 us | | pending |
 | where the step landed (phase_pct) | | 15 / 50 % | 19 / 82 % | 0.4 / 34 % | | recorded |
-STARTUP_ROW
-| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.38 / 0.54 % | STAB_FAST | | STAB_STATE |
+| startup | 50 us | time-out / NaN stop | time-out / time-out | time-out / time-out | | pending (tool) |
+| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.38 / 0.54 % | 0.07 / 0.05 % | 24.5 % | met (own row stability_full_load) |
 | stability, 1 uA | 25 % | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
 RESTART_ROWS
@@ -119,7 +122,7 @@ converter time from the deck).
 | reg (1 uA), stopped | 2 us | | |
 | quiescent (no load) | 8 us | 26,864 | 141 |
 | step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 53.5 us | 210,039 | 1,768 |
-COST_ROWS
+| startup (from the supply ramp), stopped | 32 us of which 9.8 us were reached (high range) | 34,953 | 521 |
 | stability (100 uA) | 15.5 us (42 periods) | 84,284 | 962 |
 | bias_start (bias block alone) | 40 us | 2,148 | 2.5 |
 
