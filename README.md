@@ -37,8 +37,9 @@ only the two bottom-plate switches conduct, whatever the latches powered up
 in (see the design notes, converter shorted while en is low). A window
 comparator beside the OTA gives the loop a large-signal path whose speed does
 not depend on the switching frequency (see the control loop document), which
-took the load-step droop at the fast corner from 183.5 mV to about 90 to
-100 mV. Every converter bench takes a 0.3 ns step bound. The light-load
+took the load-step droop at the fast corner in the low range from 183.5 mV
+to 107.0 mV; the droop still misses the 100 mV limit at three corners in the
+low range and at the fast corner in the high range. Every converter bench takes a 0.3 ns step bound. The light-load
 points (1 uA) need hours and run outside CI through `make light`. Everything
 unmet stands in `signoff/pending` with its reason. Nothing is drawn, and the
 real-number model is not built.
