@@ -83,8 +83,9 @@ bound (see the design notes).
 | stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.38 / 0.54 % | 0.07 / 0.05 % | 24.5 % | met (own row stability_full_load) |
 | stability, 1 uA | 25 % | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
-RESTART_ROWS
-STRESS_ROW
+| restart_leak (own row) | -1 to 1 pC | NaN stop / NaN stop | 0.20 pC / see pending | see pending | | pending (tool) |
+| restart_settle (own row) | 50 us | NaN stop / NaN stop | 6.38 us / see pending | see pending | | pending (tool) |
+| stress (own row, fast only) | 1.6 V | | | 1.563 V / see pending | 0.037 V | pending |
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
