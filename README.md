@@ -85,7 +85,7 @@ bound (see the design notes).
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
 | restart_leak (own row) | -1 to 1 pC | NaN stop / NaN stop | 0.20 pC / see pending | see pending | | pending (tool) |
 | restart_settle (own row) | 50 us | NaN stop / NaN stop | 6.38 us / see pending | see pending | | pending (tool) |
-| stress (own row, fast only) | 1.6 V | | | 1.563 V / see pending | 0.037 V | pending |
+| stress (own row, fast only) | 1.6 V | | | 1.563 V / time-out | 0.037 V | pending (tool) |
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
@@ -93,7 +93,10 @@ says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. Of the
 12 mismatch samples at 100 uA, sample 3 in the high range was refused because
 vctrl still drifted by 1.37 mV over the measured window. The planted fault
 (`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) FAULT_TEXT
+half width) had not been run when this README was written, because the
+spec group of that run was still going at 09:18, 111 minutes after the run
+started; the run before this revision caught it by function_typ (42.4 and
+46.5 mV against 25 mV).
 
 ## Device count
 
@@ -128,7 +131,16 @@ converter time from the deck).
 | stability (100 uA) | 15.5 us (42 periods) | 84,284 | 962 |
 | bias_start (bias block alone) | 40 us | 2,148 | 2.5 |
 
-WALL_TEXT
+The `.ci/run` of commit 98c34bf started at 07:27 on 8 cores. For about its
+first 50 minutes two single-thread scratch simulations of a design review ran
+beside it, and after that nothing else. At 09:18 its spec group was still
+running (the last restart runs, near their 30-minute time-outs), so its wall
+time is more than 111 minutes, about twice the run before this revision and
+far over the hour aimed at. The 0.3 ns bound sets about 3,300 points a
+microsecond between clock edges, which makes the 10 uA runs of `reg` and
+`step`, the start-up and the restart the longest. After that run the
+`restart` and `startup` benches were shortened and the time-outs raised (see
+results), which was not measured.
 
 ## Where the load step lands
 
