@@ -93,10 +93,11 @@ says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. Of the
 12 mismatch samples at 100 uA, sample 3 in the high range was refused because
 vctrl still drifted by 1.37 mV over the measured window. The planted fault
 (`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) had not been run when this README was written, because the
-spec group of that run was still going at 09:18, 111 minutes after the run
-started; the run before this revision caught it by function_typ (42.4 and
-46.5 mV against 25 mV).
+half width) had not been run by that sign-off run when this README was
+written, because its spec group was still going at 09:18, 111 minutes after
+it started. A `convert` run at typical in the low range of a copy with the
+patch applied gave 37.3 mV against the 25 mV of function_typ (42.4 mV before
+the window comparator, whose rise half pulls part of the offset back).
 
 ## Device count
 
