@@ -135,9 +135,10 @@ converter time from the deck).
 The `.ci/run` of commit 98c34bf started at 07:27 on 8 cores. For about its
 first 50 minutes two single-thread scratch simulations of a design review ran
 beside it, and after that nothing else. At 09:18 its spec group was still
-running (the last restart runs, near their 30-minute time-outs), so its wall
-time is more than 111 minutes, about twice the run before this revision and
-far over the hour aimed at. The 0.3 ns bound sets about 3,300 points a
+running (the last restart runs, near their 30-minute time-outs). Its spec
+group ended SIGNOFF OPEN for that group (8 of 20 items passed) after 7,278 s
+(121 minutes), before the planted fault's runs, about twice the run before
+this revision and far over the hour aimed at. The 0.3 ns bound sets about 3,300 points a
 microsecond between clock edges, which makes the 10 uA runs of `reg` and
 `step`, the start-up and the restart the longest. After that run the
 `restart` and `startup` benches were shortened and the time-outs raised (see
