@@ -6,7 +6,9 @@ stability: period-averaged vout after a +10 mv reference step
 .include spice/tile.sp
 .include spice/labile_tile.sp
 .include benches/fixture.sp
-.param t_step={18 / frequency_estimate} tstop={min(t_step + 24 / frequency_estimate, span * 1e-6)}
+* the loop settles within four periods of the settled start, so twelve periods hold the
+* eight-period window before the step and sixteen the window after it
+.param t_step={12 / frequency_estimate} tstop={min(t_step + 16 / frequency_estimate, span * 1e-6)}
 
 v_supply supply 0 {vdd}
 v_ref ref_source 0 pwl(0 {setpoint} {t_step} {setpoint} {t_step + 100n} {setpoint + 0.01})
