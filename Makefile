@@ -1,7 +1,7 @@
 CONFIG := signoff/labile_tile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typ light crossed test unit signoff pending clean
+.PHONY: all typ light light-reg-typ light-reg-fast light-stability-typ light-stability-fast light-all crossed test unit signoff pending clean
 
 all: typ
 
@@ -11,13 +11,29 @@ typ:
 	$(SIM) ripple --corner typ --at high_range=0,1
 	$(SIM) efficiency --corner typ
 
-# the light-load points that need more converter time than one signoff run allows,
-# with span_us raised and every time-out forty times longer; hours of cpu
-LIGHT := signoff sim signoff/light/labile_tile.toml -j 4
-light:
-	$(LIGHT) reg --samples 0 --at load_ua=1 --at span_us=800 --out build/light/reg
-	$(LIGHT) reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
-	$(LIGHT) stability --at load_ua=1 --at span_us=2000 --out build/light/stability
+# the light-load points that need more converter time than one signoff run allows, with
+# span_us raised, the 1 ns step bound and every time-out forty times longer; hours of cpu
+# each. light runs the points that show the loop at 1 uA (make -j4 light runs them side by
+# side), light-all every corner and the mismatch samples
+LIGHT := signoff sim signoff/light/labile_tile.toml --at tmax=1n
+LIGHT_REG := reg --samples 0 --at load_ua=1 --at span_us=800
+LIGHT_STABILITY := stability --at load_ua=1 --at span_us=2000
+
+light: light-reg-typ light-reg-fast light-stability-typ light-stability-fast
+
+light-reg-typ:
+	$(LIGHT) -j 2 $(LIGHT_REG) --corner typ --at high_range=0,1 --out build/light/reg_typ
+light-reg-fast:
+	$(LIGHT) -j 1 $(LIGHT_REG) --corner fast --at high_range=0 --out build/light/reg_fast
+light-stability-typ:
+	$(LIGHT) -j 2 $(LIGHT_STABILITY) --corner typ --at high_range=0,1 --out build/light/stability_typ
+light-stability-fast:
+	$(LIGHT) -j 1 $(LIGHT_STABILITY) --corner fast --at high_range=0 --out build/light/stability_fast
+
+light-all:
+	$(LIGHT) -j 4 $(LIGHT_REG) --out build/light/reg
+	$(LIGHT) -j 4 reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
+	$(LIGHT) -j 4 $(LIGHT_STABILITY) --out build/light/stability
 
 # convert and bias_start at the corners that cross the locked ones, about an hour of cpu
 CROSSED := signoff sim signoff/crossed/labile_tile.toml -j 2 --corner slow_high_supply,fast_low_supply,slow_passives_opposite,fast_passives_opposite
