@@ -492,3 +492,11 @@ Attempts:
    ``convert`` at the crossed fast corner in the high range finished
    (3.53 mV), and ``convert`` at typical stayed at 1.16 and 2.63 mV, so S3A
    still closes in every phase.
+3. ``convert`` at the fast corner in the high range, which stopped at
+   3.04 us in the sign-off run of commit 98c34bf, was repeated with every
+   node saved from 2.95 us. Nothing was outside the rails at the last
+   accepted points, and only the VCO's squarer was switching there (sqb
+   rising, sq and the midpoint of the phase-1 NAND falling). With 10 fF on
+   the three weakly held stack midpoints of the squarer and the phase NANDs
+   (sq_dn, nand1_a, nand2_a) the same run finished, and ``convert`` at the
+   fast corner gave 1.99 mV (unchanged) and 3.53 mV in the high range.

@@ -90,6 +90,13 @@ xm_delay2_p lateb2 phi2 vctl vctl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p 
 xm_delay2_n lateb2 phi2 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xc_delay2 lateb2 vss cap_cmim w=2.6u l=2.6u
 
+* stack midpoints
+* a convert run at ff stopped on the psp nan while the squarer switched, and finished once
+* these three nodes carried 10 ff
+xc_sq_dn sq_dn vss cap_cmim w=2.6u l=2.6u
+xc_nand1_a nand1_a vss cap_cmim w=2.6u l=2.6u
+xc_nand2_a nand2_a vss cap_cmim w=2.6u l=2.6u
+
 * itrack
 xm_track track vctrl vctl vctl sg13_lv_pmos w=6.6u l=0.5u as=2.244p ad=2.244p ps=13.88u pd=13.88u
 * the enable switch also limits itrack to a few ua. with vctrl low after a cold start a larger
