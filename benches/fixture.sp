@@ -3,9 +3,9 @@
 .param vout_start={setpoint} vctrl_start={vctrl_estimate}
 
 * every run stops after span_us of converter time: 75 us, enough for 16 periods at 10 ua,
-* and 2 us below 5 ua, whose settled runs need 0.5 to 3 ms and are made by make light
+* and 0.5 us below 5 ua, whose settled runs need 0.3 to 1.2 ms and are made by make light
 * with span_us raised
-.param span_us={load_ua < 5 ? 2 : 75}
+.param span_us={load_ua < 5 ? 0.5 : 75}
 .param span={span_us}
 
 * a step that lands on a clock edge lets newton carry the edge through many gates at once,

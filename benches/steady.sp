@@ -1,5 +1,7 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
-.param periods=16
+* the eight-period window follows four periods of settling at 10 ua and below, and eight
+* at 50 and 100 ua, where mismatch samples ring for longer after the settled start
+.param periods={load_ua < 30 ? 12 : 16}
 .param tstop={min(periods / frequency_estimate, span * 1e-6)}
 
 v_supply supply 0 {vdd}
