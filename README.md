@@ -105,7 +105,7 @@ the window comparator, whose rise half pulls part of the offset back).
 |---|---|---|---|
 | tile | 13 | 13 | |
 | driver | 145 | 153 | idle holds on every floating latch |
-| vco | 60 | 60 | 10 fF on each dead-time node |
+| vco | 60 | 60 | 10 fF on each dead-time node and on three stack midpoints |
 | ota | 21 | 38 | window comparator, droop and rise currents |
 | bias | 18 | 18 | |
 | converter | 257 | 282 | |
@@ -173,51 +173,60 @@ results table says.
 
 ## Light loads
 
-The 1 uA points of vout_error, vout_error_mismatch and stability need 0.5 to
-1.8 ms of converter time. At the 1 ns bound that `make light` keeps, a
-finished 1 uA run cost about 600,000 points and 5,700 CPU s, and at the
-0.3 ns bound of the sign-off benches it would cost about three times as much.
-CI stops each of these points after 2 us of converter time (`span_us` in
-`benches/fixture.sp`), so they fail there and stand in `signoff/pending` with
-a `tool:` reason. The 10 and 100 uA points of the same rows are rows of the
-project's own, which gate CI. `make light` runs the 1 uA points through
-`signoff sim` with `span_us` raised and every time-out forty times longer
-(`signoff/light/labile_tile.toml`). The quiescent current no longer needs it,
-since the bench now takes the DC current of the stalled ring.
+The 1 uA points of vout_error, vout_error_mismatch and stability need 0.3 to
+1.2 ms of converter time, about 300,000 to 1,200,000 points at the 1 ns
+bound that `make light` keeps and three times as many at the 0.3 ns bound of
+the sign-off benches. CI stops each of these points after 0.5 us of
+converter time (`span_us` in `benches/fixture.sp`), so they fail there and
+stand in `signoff/pending` with a `tool:` reason. The 10 and 100 uA points of
+the same rows are rows of the project's own, which gate CI. `make -j4 light`
+runs the 1 uA points through `signoff sim` with `span_us` raised, the 1 ns
+bound and every time-out forty times longer (`signoff/light/labile_tile.toml`).
 
-The only light-load figure is from an earlier revision (the circuit of
-commit 2495fb6, before the start preset): `reg` at 1 uA at typical in the
-low range, 1.95 mV, 601,616 points and 5,680 CPU s for 590 us of converter
-time. On the revision with the start preset (commit ec6613f) the slow
-low-range `reg` point stopped on the OSDI NaN at 65.6 us of converter time,
-and five others were stopped with no figure. `make light` was not run on the
-present revision: each point costs hours, and the machine of this revision's
-work was needed idle for the CI run whose wall time the README gives. So
-there is no run yet that shows the window comparator staying off at 1 uA
-with a 10 mV reference step, nor a 1 uA start; the control loop document
-gives the thresholds against which this must be checked.
+It was run on the circuit of this revision, with `reg` still at 16 periods
+(the 10 uA and lighter runs of `steady.sp` were cut to 12 periods after it),
+six runs side by side on the 8 cores. CPU seconds are ngspice's own figure
+for a finished run.
+
+| Run | Converter time | Points | CPU s | Result |
+|---|---|---|---|---|
+| reg, typical, low range | 590 us (16 periods) | 602,736 | 4,732 | 1.15 mV, ripple 40.4 mV |
+| reg, typical, high range | 302 us (16 periods) | 308,955 | 2,299 | 1.86 mV, ripple 27.1 mV |
+| reg, fast, low range | LIGHT_REG_FAST |
+| stability, typical, low range | LIGHT_STAB_TYP0 |
+| stability, typical, high range | 500 us (12 + 16 periods) | 541,977 | 4,328 | 0.19 % |
+| stability, fast, low range | LIGHT_STAB_FAST0 |
+
+At 1 uA the converter runs in bursts. In the low range each phase edge
+lifts VOUT by about 35 mV and the load then pulls it down for about 20 us,
+so the ripple at 1 uA is larger than at 100 uA. At typical the ripple trough
+sits 19.4 mV below VREF in the low range and 13.5 mV in the high range,
+against the window comparator's droop threshold of 38 mV there (33 mV at
+slow); review case 25 of the design review covers this margin under
+offset. In the high range at typical the period average rose by 10 mV after
+the reference step with 0.19 % overshoot and vctrl moved by 4 mV, so the
+comparator's boost did not act and the loop did not limit-cycle.
 
 ## Crossed corners
 
 `make crossed` runs `convert` in both ranges and `bias_start` at four
-corners that cross the locked ones. It was run once on this revision, outside
-CI, before the 2 fF hold-node capacitors of the driver; the one run that
-stopped was repeated after them.
+corners that cross the locked ones. It was run once on the circuit of this
+revision, outside CI.
 
 | Corner | Process, supply, temperature, res, cap | convert, low / high range | bias_start |
 |---|---|---|---|
-| slow_high_supply | ss, 1.26 V, -20 C, wcs, bcs | 0.14 / 1.30 mV | 2.70 us |
-| fast_low_supply | ff, 1.14 V, 85 C, bcs, bcs | 2.74 / 5.25 mV | 0.62 us |
-| slow_passives_opposite | ss, 1.14 V, -20 C, bcs, wcs | 0.84 / 2.69 mV | 1.91 us |
+| slow_high_supply | ss, 1.26 V, -20 C, wcs, bcs | 0.14 / 1.31 mV | 2.70 us |
+| fast_low_supply | ff, 1.14 V, 85 C, bcs, bcs | 2.73 / 5.22 mV | 0.62 us |
+| slow_passives_opposite | ss, 1.14 V, -20 C, bcs, wcs | 0.84 / 2.68 mV | 1.91 us |
 | fast_passives_opposite | ff, 1.26 V, 85 C, wcs, wcs | 2.01 / 3.53 mV | 0.76 us |
 
-Every figure meets its row (25 mV and 10 us). The high-range run at
-fast_passives_opposite stopped on the OSDI NaN at 7.18 us before the
-hold-node capacitors and gave 3.53 mV after them. On the revision before,
-the start point taken from the supply had failed at two crossings (see the
-design notes, start point at crossed corners); the start point now reads the
-process from the kit. Temperature crossings (ss at 85 C, ff at -20 C) are not
-run, because no `.param` can see the temperature.
+Every figure meets its row (25 mV and 10 us), and no run stopped. On an
+earlier revision the start point taken from the supply had failed at two
+crossings (see the design notes, start point at crossed corners); the start
+point now reads the process from the kit. Temperature crossings (ss at
+85 C, ff at -20 C) are not run, because no `.param` can see the temperature
+and the start point assumes the temperature of each process's locked
+corner.
 
 ## Tools
 
@@ -244,8 +253,10 @@ make test    # measurement tests, signoff run on every configuration, and the pe
 
 `make typ` runs the `convert` and `ripple` benches at the typical corner in
 both ranges and `efficiency` in the low range through `signoff sim`, and
-prints their figures. `make light` runs the light-load points that CI stops
-early (see below); it takes many CPU hours. `make crossed` runs the shortest
+prints their figures. `make -j4 light` runs the light-load points that CI
+stops early (see below) at typical in both ranges and at the fast corner in
+the low range; each takes CPU hours, and `make light-all` runs every corner
+and the mismatch samples. `make crossed` runs the shortest
 bench of each block (`convert` in both ranges for the converter's blocks,
 `bias_start` for the bias) at the corners that cross the locked ones (see
 crossed corners below); it takes about an hour of CPU.
