@@ -7,7 +7,7 @@ restart: 2 us idle with en low at 1 uA, then en and 50 uA
 .include spice/labile_tile.sp
 .include benches/fixture.sp
 .param load_ua=50
-.param t_enable=2u tstop={t_enable + 12u}
+.param t_enable=2u tstop={t_enable + 10u}
 
 * supply up and vout charged, everything else from the natural operating point
 v_supply supply 0 {vdd}

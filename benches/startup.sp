@@ -14,7 +14,7 @@ v_ref ref_source 0 {setpoint}
 v_en en_control 0 1
 v_load load_control 0 {load_ua}
 
-.tran 1n 26u 0 {tmax}
+.tran 1n 22u 0 {tmax}
 
 .control
 set wr_singlescale

@@ -441,6 +441,23 @@ or a start that runs away) can stay there. This is open; a lower itrack
 limit or a clamp on the bottom of vctrl are the candidates.
 
 
+VOUT high at 1 uA at the fast corner
+------------------------------------
+
+``reg`` at 1 uA at the fast corner in the low range (``make light``, 1 ns
+bound) settled 16.5 mV above setpoint, with vctrl at 1.2115 V, 48.5 mV
+below vctl. vctrl did not move over the last eight periods although the
+error was 16.5 mV, so the OTA's output was at the top of its swing, and the
+starved ring at ff and 85 C still ran fast enough there to give more than
+1 uA. VOUT rose until the tile's output resistance at that clock matched
+the load. In the ``stability`` run of the same point the
++10 mV reference step moved vctrl down by only 4 mV and VOUT by 9 mV, which
+is the same saturation. The row is met with 8.5 mV of margin. Open: a ring
+that stops further below vctl at ff (a longer starving device, or a second
+device in series with it) or an OTA output that reaches vctl would take the
+error back to a few millivolts.
+
+
 Converter shorted while en is low
 ---------------------------------
 
@@ -500,3 +517,8 @@ Attempts:
    the three weakly held stack midpoints of the squarer and the phase NANDs
    (sq_dn, nand1_a, nand2_a) the same run finished, and ``convert`` at the
    fast corner gave 1.99 mV (unchanged) and 3.53 mV in the high range.
+   In the sign-off run of commit 82675be every converter run finished
+   except the start-up at the fast corner in the low range, which stopped
+   at 15.78 us during its settling. In ``make light`` the ``reg`` run at
+   1 uA at typical in the low range, which had stopped at 107.5 us before
+   these capacitors, finished.

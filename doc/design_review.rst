@@ -4,10 +4,11 @@ Design review
 The plan of the converter was reviewed before design work began, and a
 second review of the plan followed. Each entry below is a failing case that
 was worked through on the plan, its severity, the fix that the circuit
-carries, and the run that covers it. The short converter runs (``convert``,
-``efficiency``, ``ripple``) now complete at the typical and fast corners; the
-runs that need more converter time do not finish within their bounds yet (see
-the design notes), and ``signoff/pending`` lists every case still to be shown.
+carries, and the run that covers it. Every sign-off run of the converter now
+completes at the three locked corners except the start-up at the fast corner
+in the low range and the 1 uA points, which CI stops early (see the design
+notes and the README), and ``signoff/pending`` lists every case still to be
+shown.
 
 Architecture review
 -------------------
@@ -402,7 +403,8 @@ floating nodes.
      - medium
      - Open. Gating the boost off below about 5 uA of load (from itrack)
        would remove this case and allow a lower threshold for case 24.
-     - ``stability`` at 1 uA (make light, not run on this revision)
+     - ``stability`` at 1 uA (make light: 0.19 % at typical in the high
+       range with the boost off; the low-range runs stopped, see the README)
    * - 26
      - The memory source on the zero node lengthened the cycling after the
        step (surrogate: recovery 3.9 us with it, 1.85 us without, droop

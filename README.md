@@ -30,74 +30,74 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 ## Status
 
 All five blocks are at their second cut, and the whole converter regulates at
-10 to 100 uA in both ranges at the typical, slow and fast corners. The driver
-has 153 MOS, the OTA 38 and the converter 282. Every floating latch of the
-driver is held in its idle state while its input is idle, so with en low
-only the two bottom-plate switches conduct, whatever the latches powered up
-in (see the design notes, converter shorted while en is low). A window
-comparator beside the OTA gives the loop a large-signal path whose speed does
-not depend on the switching frequency (see the control loop document), which
-took the load-step droop at the fast corner in the low range from 183.5 mV
-to 107.0 mV; the droop still misses the 100 mV limit at three corners in the
-low range and at the fast corner in the high range. Every converter bench takes a 0.3 ns step bound. The light-load
-points (1 uA) need hours and run outside CI through `make light`. Everything
-unmet stands in `signoff/pending` with its reason. Nothing is drawn, and the
-real-number model is not built.
+10 to 100 uA in both ranges at the typical, slow and fast corners, and at
+1 uA in the runs that `make light` has made. The driver has 153 MOS, the OTA
+38 and the converter 282. Every floating latch of the driver is held in its
+idle state while its input is idle, so with en low only the two bottom-plate
+switches conduct, whatever the latches powered up in (see the design notes,
+converter shorted while en is low). A window comparator beside the OTA gives
+the loop a large-signal path whose speed does not depend on the switching
+frequency (see the control loop document), which took the load-step droop
+at the fast corner in the low range from 183.5 mV to 106.1 mV. The droop
+still misses the 100 mV limit at every corner in the low range and at the
+fast corner in the high range after four recorded attempts (design notes,
+load step droop), so the row stays pending until the rest of the
+specification is built. Every converter bench takes a 0.3 ns step bound.
+Everything unmet stands in `signoff/pending` with its reason. Nothing is
+drawn, and the real-number model is not built.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 98c34bf with nothing
+`.ci/run` with an empty HOME in a clean clone of commit 82675be with nothing
 beside it (so the lock check was not applicable there), on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). After that commit the documents and
-`signoff/pending` changed, the time-outs of `reg`, `startup` and `stability`
-were raised to 40, 40 and 30 minutes, and the `startup` and `restart` runs
-were shortened to 26 us and to 14 us after en; no run of those two benches
-at the new lengths has been made. The circuits did not change. No layout is extracted and the model is not built.
-Each cell gives the low range, then the high range, where the row has both.
-The margin is the worst figure's distance to the limit. "NaN stop" is a run
-that ngspice ended with "timestep too small" on the OSDI NaN at the 0.3 ns
-bound (see the design notes).
+`spice/labile_tile.sp`). After that commit the documents and `signoff/pending` changed, and the
+`startup` run was cut from 26 to 22 us and the `restart` run from 12 to
+10 us after en, to keep CI inside its time. Cut at those times, the
+waveform of every start-up and restart run of that sign-off run gives the
+same figures through `scripts/post.tcl`, and the one start-up that stopped
+did so at 15.78 us. The circuits did not change. No layout is extracted and the model is not
+built. Each cell gives the low range, then the high range, where the row has
+both. The margin is the worst figure's distance to the limit. "NaN stop" is
+a run that ngspice ended with "timestep too small" on the OSDI NaN at the
+0.3 ns bound (see the design notes).
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 1.16 / 2.63 mV | | | 22.4 mV | met |
-| function_corners | 25 mV | 1.16 / 2.63 mV | 0.84 / 2.72 mV | 1.99 mV / NaN stop | 22.3 mV | pending (tool) |
-| vout_error, 10 uA | 25 mV | 0.94 / 1.90 mV | 0.62 / 1.41 mV | 2.48 / 3.19 mV | 21.8 mV | met (own row vout_error_loaded) |
-| vout_error, 100 uA | 25 mV | 1.49 / 3.41 mV | 1.37 / 3.85 mV | 2.26 / 4.21 mV | 20.8 mV | met (own row vout_error_loaded) |
-| vout_error, 1 uA | 25 mV | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.24 to 2.29 mV / 5 of 6 (2.64 to 4.37 mV) | | | 20.6 mV | pending |
-| vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 2 us | | | | pending (tool) |
+| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.63 mV | | | 22.4 mV | met |
+| function_corners | 25 mV | 1.15 / 2.63 mV | 0.84 / 2.72 mV | 1.99 / 3.53 mV | 21.5 mV | met |
+| vout_error, 10 uA | 25 mV | 0.61 / 1.77 mV | 0.48 / 1.29 mV | 2.02 / 3.09 mV | 21.9 mV | met (own row vout_error_loaded) |
+| vout_error, 100 uA | 25 mV | 1.48 / 3.40 mV | 1.36 / 3.83 mV | 2.26 / 4.20 mV | 20.8 mV | met (own row vout_error_loaded) |
+| vout_error, 1 uA (make light, 1 ns bound) | 25 mV | 1.15 / 1.86 mV | not run | 16.5 mV / not run | 8.5 mV | pending (tool) |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.20 to 2.44 mV / 5 of 6 (2.60 to 4.53 mV) | | | 20.5 mV | pending |
+| vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 0.5 us | | | | pending (tool) |
 | efficiency (low range, 50 uA) | at least 55 % | 72.8 % | 73.5 % | 67.3 % | 12.3 % | met |
 | efficiency_stretch | at least 70 % | 72.8 % | | | 2.8 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.19, 0.40, 1.98, 1.79 uW | 3.85, 0.58, 2.68, 1.90 uW | 6.84, 0.37, 2.28, 2.69 uW | | recorded |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.19, 0.40, 1.98, 1.82 uW | 3.85, 0.58, 2.68, 1.93 uW | 6.84, 0.37, 2.28, 2.73 uW | | recorded |
 | quiescent | 3 uA | 0.272 / 0.294 uA | | | 2.71 uA | met |
 | quiescent_stretch | 1 uA | 0.272 / 0.294 uA | | | 0.71 uA | met (stretch) |
-| ripple (100 uA) | 50 mV | 33.6 / 22.3 mV | 21.2 / 10.7 mV | 46.5 / 33.5 mV | 3.5 mV | met |
-| step_droop | 100 mV | 108.9 / 78.1 mV | 101.6 / 52.2 mV | 107.0 / 100.6 mV | -8.9 mV | pending |
-| step_recovery | 10 us | 3.42 / 1.97 us | 2.14 / 1.32 us | 2.07 / 1.82 us | 6.6 us | met |
-| step_down_recovery (own row) | 10 us | 8.33 / 5.88 us | 4.09 / 3.33 us | not back in 12 us / 7.21 us | | pending |
-| where the step landed (phase_pct) | | 15 / 50 % | 19 / 82 % | 0.4 / 34 % | | recorded |
-| startup | 50 us | time-out / NaN stop | time-out / time-out | time-out / time-out | | pending (tool) |
-| stability, 100 uA | 25 % | 0.20 / 0.19 % | 0.38 / 0.54 % | 0.07 / 0.05 % | 24.5 % | met (own row stability_full_load) |
-| stability, 1 uA | 25 % | stopped after 2 us | stopped after 2 us | stopped after 2 us | | pending (tool) |
+| ripple (100 uA) | 50 mV | 32.8 / 22.3 mV | 21.7 / 10.7 mV | 45.4 / 33.4 mV | 4.6 mV | met |
+| step_droop | 100 mV | 111.1 / 78.4 mV | 100.7 / 51.9 mV | 106.1 / 101.0 mV | -11.1 mV | pending |
+| step_recovery | 10 us | 3.41 / 1.97 us | 2.14 / 1.32 us | 2.09 / 1.14 us | 6.6 us | met |
+| step_down_recovery (own row) | 10 us | 8.32 / 6.01 us | 4.06 / 3.43 us | not back in 12 us / 7.49 us | | pending |
+| where the step landed (phase_pct) | | 15 / 48 % | 20 / 80 % | 100 / 32 % | | recorded |
+| startup | 50 us | 15.4 / 14.6 us | 14.5 / 14.7 us | NaN stop / 13.6 us | 34.6 us | pending (tool) |
+| stability, 100 uA | 25 % | 1.02 / 1.08 % | 1.59 / 2.05 % | 0.57 / 0.44 % | 23.0 % | met (own row stability_full_load) |
+| stability, 1 uA (make light, 1 ns bound) | 25 % | stopped by hand / 0.19 % | not run | NaN stop at 744 us / not run | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
-| restart_leak (own row) | -1 to 1 pC | NaN stop / NaN stop | 0.20 pC / see pending | see pending | | pending (tool) |
-| restart_settle (own row) | 50 us | NaN stop / NaN stop | 6.38 us / see pending | see pending | | pending (tool) |
-| stress (own row, fast only) | 1.6 V | | | 1.563 V / time-out | 0.037 V | pending (tool) |
+| restart_leak (own row) | -1 to 1 pC | -0.006 / -0.005 pC | 0.20 / 0.20 pC | 0.22 / 0.24 pC | 0.76 pC | met |
+| restart_settle (own row) | 50 us | 8.38 / 7.28 us | 6.38 / 6.87 us | 8.34 / 6.61 us | 41.6 us | met |
+| stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V | 0.037 V | met |
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
 says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. Of the
-12 mismatch samples at 100 uA, sample 3 in the high range was refused because
-vctrl still drifted by 1.37 mV over the measured window. The planted fault
-(`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) had not been run by that sign-off run when this README was
-written, because its spec group was still going at 09:18, 111 minutes after
-it started. A `convert` run at typical in the low range of a copy with the
-patch applied gave 37.3 mV against the 25 mV of function_typ (42.4 mV before
-the window comparator, whose rise half pulls part of the offset back).
+12 mismatch samples at 100 uA, sample 3 in the high range was refused
+because vctrl still drifted by 1.34 mV over the measured window.
+The planted fault (`tests/faults/narrow_input.patch`, the OTA's vout-side
+input device drawn at half width) was caught in the same run: function_typ
+gave 37.3 and 41.7 mV on the patched copy against 25 mV.
 
 ## Device count
 
@@ -116,34 +116,37 @@ Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
 reltol 1e-4 (`signoff/labile_tile.toml`), and a 0.3 ns step bound
 (`benches/fixture.sp`). Between clock edges the bound alone sets about 3,300
 points a microsecond, so the runs at 10 uA, where edges are far apart, cost
-the most. The table gives one run at typical in the low range from the same
-sign-off run (CPU seconds and accepted points as ngspice reports them,
-converter time from the deck).
+the most. The table gives one run at typical in the low range from the
+sign-off run of the results (accepted points and CPU seconds as ngspice
+reports them, converter time from the deck). For a run that stops on the
+NaN, ngspice reports about twice the time that the run took, so the cost of
+a stopped run is given here and in `signoff/pending` as its wall time (one
+single-thread run on each core).
 
 | Bench | Converter time | Points | CPU s |
 |---|---|---|---|
-| convert, efficiency (50 uA) | 11.8 us (16 periods) | 50,707 | 507 |
-| ripple, reg (100 uA) | 5.9 us | 31,521 | 251 to 326 |
-| reg (10 uA) | 59 us | 208,188 | 1,405 |
-| reg (1 uA), stopped | 2 us | | |
-| quiescent (no load) | 8 us | 26,864 | 141 |
-| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 53.5 us | 210,039 | 1,768 |
-| startup (from the supply ramp), stopped | 32 us of which 9.8 us were reached (high range) | 34,953 | 521 |
-| stability (100 uA) | 15.5 us (42 periods) | 84,284 | 962 |
-| bias_start (bias block alone) | 40 us | 2,148 | 2.5 |
+| convert, efficiency (50 uA) | 11.8 us (16 periods) | 50,932 | 508 |
+| ripple, reg (100 uA) | 5.9 us (16 periods) | 31,666 | 311 to 326 |
+| reg (10 uA) | 44 us (12 periods) | 156,271 | 1,028 |
+| reg (1 uA), stopped | 0.5 us | 1,887 | 21 |
+| quiescent (no load) | 8 us | 26,873 | 173 |
+| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 53.5 us | 210,567 | 1,621 |
+| startup (from the supply ramp; 22 us since that run) | 26 us | 123,221 | 1,108 |
+| stability (100 uA) | 10.3 us (28 periods) | 56,861 | 585 |
+| restart (2 us with en low, then 12 us; 10 us since that run) | 14 us | 81,622 | 791 |
+| stress (fast corner, from empty, then 100 uA) | 30 us | 173,572 | 1,758 |
+| bias_start (bias block alone) | 40 us | 2,148 | 4 |
 
-The `.ci/run` of commit 98c34bf started at 07:27 on 8 cores. For about its
-first 50 minutes two single-thread scratch simulations of a design review ran
-beside it, and after that nothing else. At 09:18 its spec group was still
-running (the last restart runs, near their 30-minute time-outs). Its spec
-group ended SIGNOFF OPEN for that group (8 of 20 items passed) after 7,278 s
-(121 minutes), before the planted fault's runs, about twice the run before
-this revision and far over the hour aimed at. The 0.3 ns bound sets about 3,300 points a
-microsecond between clock edges, which makes the 10 uA runs of `reg` and
-`step`, the start-up and the restart the longest. After that run the
-`restart` and `startup` benches were shortened and the time-outs raised (see
-results), which was not measured.
-
+The `.ci/run` of commit 82675be ran on 8 cores with nothing else running (a
+`make light` run was held stopped throughout). It ended SIGNOFF OPEN with
+exit 0 after 7,240 s (121 minutes): 6,583 s for the spec group and 654 s
+for the planted fault. That is over the two hours that CI allows, so the
+`startup` and `restart` runs were then cut (see results), which leaves every
+figure as it was. A list-scheduling estimate from that run's run times puts
+the spec group at about 101 minutes and the whole of CI at about 112
+minutes; this was not measured. The hour aimed at is far off. The runs that
+set the end are the two stress runs and the restart runs, which start last
+because signoff takes the project's own rows after the locked ones.
 ## Where the load step lands
 
 The droop depends on where in the clock period the load step lands. The
@@ -151,8 +154,8 @@ The droop depends on where in the clock period the load step lands. The
 prints where it landed (`phase_pct`, the share of the phi1 period since the
 last phi1 edge). Outside CI, the step was swept over four points of the
 10 uA period at the fast corner in both ranges, with scratch copies of the
-`step` deck of this revision (before the 2 fF hold-node capacitors of the
-driver) that start the step after 3 to 3.75 estimated periods and stop 6 us
+`step` deck of an earlier revision (before the 2 fF hold-node capacitors
+of the driver and the 10 fF stack-midpoint capacitors of the VCO) that start the step after 3 to 3.75 estimated periods and stop 6 us
 after it. The droop is taken from the mean of VOUT over the last two periods
 before the step to the lowest VOUT after it.
 
@@ -192,10 +195,10 @@ for a finished run.
 |---|---|---|---|---|
 | reg, typical, low range | 590 us (16 periods) | 602,736 | 4,732 | 1.15 mV, ripple 40.4 mV |
 | reg, typical, high range | 302 us (16 periods) | 308,955 | 2,299 | 1.86 mV, ripple 27.1 mV |
-| reg, fast, low range | LIGHT_REG_FAST |
-| stability, typical, low range | LIGHT_STAB_TYP0 |
+| reg, fast, low range | 690 us (16 periods) | 701,100 | 5,542 | 16.5 mV, ripple 48.6 mV (see the design notes, VOUT high at 1 uA at the fast corner) |
+| stability, typical, low range | stopped by hand | | | no figure; paused for the CI run of the results and ended with the session |
 | stability, typical, high range | 500 us (12 + 16 periods) | 541,977 | 4,328 | 0.19 % |
-| stability, fast, low range | LIGHT_STAB_FAST0 |
+| stability, fast, low range | 744 us of about 1,300 us | 756,825 | 5,834 (wall) | stopped on the OSDI NaN 250 us after the reference step; VOUT rose 9 mV for the 10 mV step |
 
 At 1 uA the converter runs in bursts. In the low range each phase edge
 lifts VOUT by about 35 mV and the load then pulls it down for about 20 us,
