@@ -16,7 +16,8 @@ typ:
 # each. light runs the points that show the loop at 1 uA (make -j4 light runs them side by
 # side), light-all every corner and the mismatch samples
 LIGHT := signoff sim signoff/light/labile_tile.toml --at tmax=1n
-LIGHT_REG := reg --samples 0 --at load_ua=1 --at span_us=800
+LIGHT_LOAD := --at load_ua=1 --at span_us=800
+LIGHT_REG := reg --samples 0 $(LIGHT_LOAD)
 LIGHT_STABILITY := stability --at load_ua=1 --at span_us=2000
 
 light: light-reg-typ light-reg-fast light-stability-typ light-stability-fast
@@ -32,7 +33,7 @@ light-stability-fast:
 
 light-all:
 	$(LIGHT) -j 4 $(LIGHT_REG) --out build/light/reg
-	$(LIGHT) -j 4 reg --corner typ --samples 6 --at load_ua=1 --at span_us=800 --out build/light/reg_mismatch
+	$(LIGHT) -j 4 reg --corner typ --samples 6 $(LIGHT_LOAD) --out build/light/reg_mismatch
 	$(LIGHT) -j 4 $(LIGHT_STABILITY) --out build/light/stability
 
 # convert and bias_start at the corners that cross the locked ones, about an hour of cpu

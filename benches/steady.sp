@@ -1,6 +1,6 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
 * the eight-period window follows four periods of settling at 10 ua and below, and eight
-* at 50 and 100 ua, where mismatch samples ring for longer after the settled start
+* at 50 and 100 ua, where the slow corner and the mismatch samples settle more slowly
 .param periods={load_ua < 30 ? 12 : 16}
 .param tstop={min(periods / frequency_estimate, span * 1e-6)}
 
