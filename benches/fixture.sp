@@ -13,6 +13,13 @@
 * finished 13 of 14 step, startup and stress runs that had stopped at 0.5 or 1 ns
 .param tmax=0.3n
 
+* the steady and stability benches start settled and see no load edge; they run at 0.5 ns,
+* which costs about a third less at 10 ua, where the bound sets nearly every point, and every
+* run of theirs finished at 0.5 ns at every corner. the step bench keeps 0.3 ns: at 0.5 ns
+* two of its six runs stopped on the nan after the load edge. a larger bound given for tmax
+* (make light) holds for all of them
+.param tmax_settled={max(tmax, 0.5e-9)}
+
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,
 * fitted to the period-averaged vctrl of settled runs at 10 to 100 ua (the vco gain falls
 * above 1 mhz), both at the locked corners; only the start of a run depends on these.

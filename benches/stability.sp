@@ -16,7 +16,7 @@ v_load load_control 0 {load_ua}
 
 .include benches/settled.sp
 
-.tran 1n {tstop} 0 {tmax}
+.tran 1n {tstop} 0 {tmax_settled}
 
 .control
 set wr_singlescale

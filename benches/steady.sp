@@ -1,7 +1,9 @@
 * settled start and steady run, shared by convert, reg, ripple and efficiency
-* the eight-period window follows four periods of settling at 10 ua and below, and eight
-* at 50 and 100 ua, where the slow corner and the mismatch samples settle more slowly
-.param periods={load_ua < 30 ? 12 : 16}
+* the eight-period window follows four periods of settling at 10 ua and below, eight at 50
+* and 100 ua in the low range, where the slow corner and the mismatch samples settle more
+* slowly, and twelve at 50 and 100 ua in the high range, where the first periods lift vout
+* by about 25 mv and one mismatch sample at 100 ua still rang 1.34 mv in vctrl after eight
+.param periods={load_ua < 30 ? 12 : (high_range > 0.5 ? 20 : 16)}
 .param tstop={min(periods / frequency_estimate, span * 1e-6)}
 
 v_supply supply 0 {vdd}
@@ -10,7 +12,7 @@ v_load load_control 0 {load_ua}
 
 .include benches/settled.sp
 
-.tran 1n {tstop} 0 {tmax}
+.tran 1n {tstop} 0 {tmax_settled}
 
 .control
 set wr_singlescale
