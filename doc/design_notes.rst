@@ -64,6 +64,31 @@ mostly clock edges. The benches that start settled at 50 uA and above
 100 uA) therefore take 0.5 ns, and the longer benches keep 1 ns, where the
 bound would cost up to twice the time.
 
+Later every converter bench took 0.3 ns, which finished 13 of the 14 step,
+start-up and stress runs that had stopped at 0.5 or 1 ns (README, simulation
+cost). That made CI take 107 minutes (the CI run of a596929). On the revision
+with the idle holds on every latch and the 10 fF stack midpoints of the VCO,
+the benches that start settled and see no load edge were run again at 0.5 ns
+at every corner outside CI (``signoff sim`` of ``convert``, ``reg`` and
+``stability``; the decks of ``efficiency`` and ``ripple`` are those of
+``convert`` and of ``reg`` at 100 uA under another title, and were not run):
+all 36 runs at 10 to 100 uA finished, and so did the 12 high-range runs at 50
+and 100 uA again at 20 periods (see loop settling below). Every figure
+equalled the 0.3 ns sign-off run of 82675be within 0.001 mV or 0.005 % (the
+refused mismatch sample was refused again), and a 10 uA run cost about a third
+less (816 against 1,205 CPU s at typical in the low range, side by side on a
+loaded machine). They take 0.5 ns now. ``step`` at 0.5 ns stopped on the NaN
+in two of its six runs, each soon after the load edge (slow, low range, 2.2 us
+after it; typical, high range, 1.1 us after it; the other four were then ended
+by hand), so it keeps 0.3 ns, as do ``startup``, ``restart``, ``stress`` and
+``quiescent``. Measured beside it on ``convert`` at typical (one thread each):
+reltol 1e-3 instead of 1e-4 halves the points (23,707 against 50,932) but not
+the time (553 against 541 s), since each point then took twice the time; over
+1.5 us of the same run KLU spent 69 s against 74 s for the default solver, and
+90 % of either is the load of the PSP103 devices (about 3.4 ms a Newton
+iteration for the converter's 282 transistors and its other devices). The
+benches keep the default solver and reltol 1e-4.
+
 VCO started from its symmetric point
 ------------------------------------
 
@@ -264,6 +289,16 @@ revision (the switch order of the driver and a 0.5 ns bound for these runs)
 the 100 uA runs settled at every corner, and 9 of the 12 mismatch samples
 settled (0.13 to 4.12 mV); sample 1 in the low range was still stepping by
 1.23 mV, and sample 5 stopped on the NaN in both ranges.
+
+In the sign-off run of 82675be (0.3 ns, sixteen periods at 100 uA) sample 3
+in the high range was refused: its period averages of VOUT agreed within
+1 mV, but vctrl still moved 1.34 mV over the last eight periods. Each
+high-range run at 100 uA opens with VOUT lifted by 13 to 27 mV in the
+second and third periods, since the settled start may set only the plate
+voltages that en low leaves, and the loop then rings for about ten periods;
+sample 3 rang most. Run for 20 periods, the same sample settled (2.25 mV,
+vctrl within 0.4 mV over the window), so the steady bench now takes 20
+periods at 50 and 100 uA in the high range and keeps 16 in the low range.
 
 The droop stays above the 100 mV limit. At 10 uA the half period is about
 1.85 us, longer than the 1 us load edge, so the droop is set by how soon the
@@ -522,3 +557,20 @@ Attempts:
    at 15.78 us during its settling. In ``make light`` the ``reg`` run at
    1 uA at typical in the low range, which had stopped at 107.5 us before
    these capacitors, finished.
+
+Runs at their time-outs
+-----------------------
+
+The ``.ci/run`` of commit 1d43cd1, on 8 cores with nothing else running, ended
+SIGNOFF FAIL: the high-range ``stress`` run had not finished when its
+40-minute time-out struck, and the slowest ``step`` run (slow corner, high
+range) took 44 minutes against 45. The same decks had taken 32 and 37 minutes
+in the sign-off run of 82675be; this time the step and stress runs took 14 to
+20 % more CPU time for the same points, so the machine was slower. The
+time-outs had been set near the runs' lengths on a fast day. Fix: every
+converter bench's time-out is now at least about twice its longest run in that
+CI run. A shorter stress deck was tried as well (supply ramp of 2 us instead
+of 10 us with en low, 21.5 us instead of 30 us, the same 18 us after en): its
+high-range run stopped on the OSDI NaN at 17.44 us, during the start-up after
+en, at the 0.3 ns bound after 1,700 s. The 30 us deck, which finished in both
+ranges in the sign-off run of 82675be, stays, with a 60-minute time-out.

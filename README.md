@@ -42,62 +42,64 @@ at the fast corner in the low range from 183.5 mV to 106.1 mV. The droop
 still misses the 100 mV limit at every corner in the low range and at the
 fast corner in the high range after four recorded attempts (design notes,
 load step droop), so the row stays pending until the rest of the
-specification is built. Every converter bench takes a 0.3 ns step bound.
+specification is built. The converter benches that start settled and see
+no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) take a
+0.5 ns step bound, the others 0.3 ns (see simulation cost).
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 82675be with nothing
-beside it (so the lock check was not applicable there), on the schematic with
-estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). After that commit the documents and `signoff/pending` changed, and the
-`startup` run was cut from 26 to 22 us and the `restart` run from 12 to
-10 us after en, to keep CI inside its time. Cut at those times, the
-waveform of every start-up and restart run of that sign-off run gives the
-same figures through `scripts/post.tcl`, and the one start-up that stopped
-did so at 15.78 us. The circuits did not change. No layout is extracted and the model is not
-built. Each cell gives the low range, then the high range, where the row has
-both. The margin is the worst figure's distance to the limit. "NaN stop" is
-a run that ngspice ended with "timestep too small" on the OSDI NaN at the
-0.3 ns bound (see the design notes).
+`.ci/run` with an empty HOME in a clean clone of commit 1d43cd1 with nothing
+beside it (so the lock check was not applicable there), on the schematic
+with estimated wire loads (1 fF on every net plus the wire loads in
+`spice/labile_tile.sp`). That run ended SIGNOFF FAIL, because the high-range
+`stress` run struck its 40-minute time-out (see simulation cost); every
+other run gave the figures below, and the stress row gives the sign-off run
+of 82675be, whose stress deck is the one in use. After commit 1d43cd1 only
+the time-outs, the documents and `signoff/pending` changed. No layout is
+extracted and the model is not built. Each cell gives the low range, then
+the high range, where the row has both. The margin is the worst figure's
+distance to the limit. "NaN stop" is a run that ngspice ended with "timestep
+too small" on the OSDI NaN (see the design notes).
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.63 mV | | | 22.4 mV | met |
-| function_corners | 25 mV | 1.15 / 2.63 mV | 0.84 / 2.72 mV | 1.99 / 3.53 mV | 21.5 mV | met |
+| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.69 mV | | | 22.3 mV | met |
+| function_corners | 25 mV | 1.15 / 2.69 mV | 0.84 / 2.66 mV | 1.99 / 3.58 mV | 21.4 mV | met |
 | vout_error, 10 uA | 25 mV | 0.61 / 1.77 mV | 0.48 / 1.29 mV | 2.02 / 3.09 mV | 21.9 mV | met (own row vout_error_loaded) |
-| vout_error, 100 uA | 25 mV | 1.48 / 3.40 mV | 1.36 / 3.83 mV | 2.26 / 4.20 mV | 20.8 mV | met (own row vout_error_loaded) |
+| vout_error, 100 uA | 25 mV | 1.49 / 3.46 mV | 1.36 / 3.77 mV | 2.26 / 4.29 mV | 20.7 mV | met (own row vout_error_loaded) |
 | vout_error, 1 uA (make light, 1 ns bound) | 25 mV | 1.15 / 1.86 mV | not run | 16.5 mV / not run | 8.5 mV | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.20 to 2.44 mV / 5 of 6 (2.60 to 4.53 mV) | | | 20.5 mV | pending |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.20 to 2.44 mV / 2.25 to 4.79 mV | | | 20.2 mV | met (own row vout_error_mismatch_full_load) |
 | vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 0.5 us | | | | pending (tool) |
 | efficiency (low range, 50 uA) | at least 55 % | 72.8 % | 73.5 % | 67.3 % | 12.3 % | met |
 | efficiency_stretch | at least 70 % | 72.8 % | | | 2.8 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.19, 0.40, 1.98, 1.82 uW | 3.85, 0.58, 2.68, 1.93 uW | 6.84, 0.37, 2.28, 2.73 uW | | recorded |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.16, 0.40, 1.97, 1.82 uW | 3.82, 0.58, 2.68, 1.93 uW | 6.82, 0.37, 2.27, 2.73 uW | | recorded |
 | quiescent | 3 uA | 0.272 / 0.294 uA | | | 2.71 uA | met |
 | quiescent_stretch | 1 uA | 0.272 / 0.294 uA | | | 0.71 uA | met (stretch) |
-| ripple (100 uA) | 50 mV | 32.8 / 22.3 mV | 21.7 / 10.7 mV | 45.4 / 33.4 mV | 4.6 mV | met |
+| ripple (100 uA) | 50 mV | 32.8 / 22.2 mV | 21.7 / 10.6 mV | 45.4 / 33.3 mV | 4.6 mV | met |
 | step_droop | 100 mV | 111.1 / 78.4 mV | 100.7 / 51.9 mV | 106.1 / 101.0 mV | -11.1 mV | pending |
 | step_recovery | 10 us | 3.41 / 1.97 us | 2.14 / 1.32 us | 2.09 / 1.14 us | 6.6 us | met |
-| step_down_recovery (own row) | 10 us | 8.32 / 6.01 us | 4.06 / 3.43 us | not back in 12 us / 7.49 us | | pending |
+| step_down_recovery (own row) | 10 us | 8.32 / 6.01 us | 4.06 / 3.43 us | not back within 25 mV by the end of the run (11.99 us) / 7.49 us | | pending |
 | where the step landed (phase_pct) | | 15 / 48 % | 20 / 80 % | 100 / 32 % | | recorded |
 | startup | 50 us | 15.4 / 14.6 us | 14.5 / 14.7 us | NaN stop / 13.6 us | 34.6 us | pending (tool) |
-| stability, 100 uA | 25 % | 1.02 / 1.08 % | 1.59 / 2.05 % | 0.57 / 0.44 % | 23.0 % | met (own row stability_full_load) |
+| stability, 100 uA | 25 % | 1.02 / 1.08 % | 1.58 / 2.04 % | 0.58 / 0.44 % | 23.0 % | met (own row stability_full_load) |
 | stability, 1 uA (make light, 1 ns bound) | 25 % | stopped by hand / 0.19 % | not run | NaN stop at 744 us / not run | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
 | restart_leak (own row) | -1 to 1 pC | -0.006 / -0.005 pC | 0.20 / 0.20 pC | 0.22 / 0.24 pC | 0.76 pC | met |
 | restart_settle (own row) | 50 us | 8.38 / 7.28 us | 6.38 / 6.87 us | 8.34 / 6.61 us | 41.6 us | met |
-| stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V | 0.037 V | met |
+| stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V (82675be; 1.563 V / time-out in 1d43cd1) | 0.037 V | met in 82675be |
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
-says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. Of the
-12 mismatch samples at 100 uA, sample 3 in the high range was refused
-because vctrl still drifted by 1.34 mV over the measured window.
+says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. All 12
+mismatch samples at 100 uA settled; sample 3 in the high range, refused at
+16 periods in the sign-off run of 82675be, settled at the 20 periods that the
+high range now takes (design notes, loop settling, droop and mismatch).
 The planted fault (`tests/faults/narrow_input.patch`, the OTA's vout-side
 input device drawn at half width) was caught in the same run: function_typ
-gave 37.3 and 41.7 mV on the patched copy against 25 mV.
+gave 37.3 and 41.8 mV on the patched copy against 25 mV.
 
 ## Device count
 
@@ -113,40 +115,62 @@ gave 37.3 and 41.7 mV on the patched copy against 25 mV.
 ## Simulation cost
 
 Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
-reltol 1e-4 (`signoff/labile_tile.toml`), and a 0.3 ns step bound
-(`benches/fixture.sp`). Between clock edges the bound alone sets about 3,300
-points a microsecond, so the runs at 10 uA, where edges are far apart, cost
-the most. The table gives one run at typical in the low range from the
-sign-off run of the results (accepted points and CPU seconds as ngspice
-reports them, converter time from the deck). For a run that stops on the
-NaN, ngspice reports about twice the time that the run took, so the cost of
-a stopped run is given here and in `signoff/pending` as its wall time (one
-single-thread run on each core).
+reltol 1e-4 (`signoff/labile_tile.toml`). The benches that start settled and
+see no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) take
+a 0.5 ns step bound, the others 0.3 ns (`benches/fixture.sp`; the design
+notes give the runs that chose each). Between clock edges the bound alone
+sets the points, so the runs at 10 uA, where edges are far apart, cost the
+most; at 50 and 100 uA a 0.5 ns run has fewer points than a 0.3 ns one but
+costs about the same, since each point then costs more.
+About 90 % of the time is the load of the PSP103 devices. The table gives
+one run at typical in the low range from the sign-off run of the results
+(accepted points and CPU seconds as ngspice reports them, converter time
+from the deck). For a run that stops on the NaN, ngspice reports about twice
+the time that the run took, so the cost of a stopped run is given here and
+in `signoff/pending` as its wall time (one single-thread run on each core).
 
-| Bench | Converter time | Points | CPU s |
-|---|---|---|---|
-| convert, efficiency (50 uA) | 11.8 us (16 periods) | 50,932 | 508 |
-| ripple, reg (100 uA) | 5.9 us (16 periods) | 31,666 | 311 to 326 |
-| reg (10 uA) | 44 us (12 periods) | 156,271 | 1,028 |
-| reg (1 uA), stopped | 0.5 us | 1,887 | 21 |
-| quiescent (no load) | 8 us | 26,873 | 173 |
-| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 53.5 us | 210,567 | 1,621 |
-| startup (from the supply ramp; 22 us since that run) | 26 us | 123,221 | 1,108 |
-| stability (100 uA) | 10.3 us (28 periods) | 56,861 | 585 |
-| restart (2 us with en low, then 12 us; 10 us since that run) | 14 us | 81,622 | 791 |
-| stress (fast corner, from empty, then 100 uA) | 30 us | 173,572 | 1,758 |
-| bias_start (bias block alone) | 40 us | 2,148 | 4 |
+| Bench | Bound | Converter time | Points | CPU s |
+|---|---|---|---|---|
+| convert, efficiency (50 uA) | 0.5 ns | 11.8 us (16 periods; 20 in the high range) | 35,655 | 437 |
+| ripple, reg (100 uA) | 0.5 ns | 5.9 us (16 periods; 20 in the high range) | 24,435 | 312 |
+| reg (10 uA) | 0.5 ns | 44 us (12 periods) | 97,690 | 777 |
+| reg (1 uA), stopped | 0.5 ns | 0.5 us | 1,230 | 13 |
+| quiescent (no load) | 0.3 ns | 8 us | 26,873 | 177 |
+| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 0.3 ns | 53.5 us | 210,567 | 1,850 |
+| startup (from the supply ramp) | 0.3 ns | 22 us | 105,995 | 998 |
+| stability (100 uA) | 0.5 ns | 10.3 us (28 periods) | 44,210 | 599 |
+| restart (2 us with en low, then 10 us) | 0.3 ns | 12 us | 72,804 | 874 |
+| stress (fast corner, from empty, then 100 uA) | 0.3 ns | 30 us | 173,572 | 2,040 |
+| bias_start (bias block alone) | | 40 us | 2,148 | 3 |
 
-The `.ci/run` of commit 82675be ran on 8 cores with nothing else running (a
-`make light` run was held stopped throughout). It ended SIGNOFF OPEN with
-exit 0 after 7,240 s (121 minutes): 6,583 s for the spec group and 654 s
-for the planted fault. That is over the two hours that CI allows, so the
-`startup` and `restart` runs were then cut (see results), which leaves every
-figure as it was. A list-scheduling estimate from that run's run times puts
-the spec group at about 101 minutes and the whole of CI at about 112
-minutes; this was not measured. The hour aimed at is far off. The runs that
-set the end are the two stress runs and the restart runs, which start last
-because signoff takes the project's own rows after the locked ones.
+The `.ci/run` of commit 1d43cd1 ran on 8 cores with nothing else running, in
+a clean clone with an empty HOME. Its spec group took 6,845 s and the
+planted fault 518 s, 7,357 s (123 minutes) in all, and it ended SIGNOFF FAIL
+with exit 2: the high-range `stress` run had not finished when its 40-minute
+time-out struck. In the sign-off run of 82675be the same deck had taken
+1,919 CPU s in the high range and 1,739 s in the low range, against 2,040 s
+for the low range here. The step and stress runs of this CI took 14 to 20 %
+more CPU time than the same decks there (the two quiescent runs +7 and -9
+%), so the machine was slower that day. Every other run gave the figures of
+the results table. The runs took at least 46,800 CPU s in all (step 12,100,
+startup 8,400 with the stopped run at its wall time, reg 8,200, restart
+5,100, stability 3,200, stress at least 4,400 with the timed-out run at its
+40 minutes, convert, efficiency, ripple and quiescent 5,200), so 8 cores
+need at least 97 minutes for them; the hour aimed at is out of reach at
+these bounds. The runs that set the end are the two stress runs, which
+signoff starts after every locked row (at 72 minutes in that run), and the
+restart runs after them.
+
+The slowest step run (slow corner, high range) took 44 minutes there against
+its 45-minute time-out. The time-outs are now at least about twice the
+longest run of each bench in that CI run (step 75, startup and stress 60,
+restart 45, quiescent 10 minutes; `signoff/labile_tile.toml`). A shorter
+stress deck was tried first, outside CI (`signoff sim`): the supply ramped
+in 2 us instead of 10 us with en low and the run ended at 21.5 us instead of
+30 us, with the same 18 us after en. Its high-range run stopped on the OSDI
+NaN at 17.44 us (138,514 points, 1,700 s of wall time), so the 30 us deck
+stays, with its 60 minutes. CI was not run again after these changes.
+
 ## Where the load step lands
 
 The droop depends on where in the clock period the load step lands. The
@@ -178,8 +202,8 @@ results table says.
 
 The 1 uA points of vout_error, vout_error_mismatch and stability need 0.3 to
 1.2 ms of converter time, about 300,000 to 1,200,000 points at the 1 ns
-bound that `make light` keeps and three times as many at the 0.3 ns bound of
-the sign-off benches. CI stops each of these points after 0.5 us of
+bound that `make light` keeps and twice as many at the 0.5 ns bound of the
+sign-off benches. CI stops each of these points after 0.5 us of
 converter time (`span_us` in `benches/fixture.sp`), so they fail there and
 stand in `signoff/pending` with a `tool:` reason. The 10 and 100 uA points of
 the same rows are rows of the project's own, which gate CI. `make -j4 light`
