@@ -58,11 +58,11 @@ with estimated wire loads (1 fF on every net plus the wire loads in
 `stress` run struck its 40-minute time-out (see simulation cost); every
 other run gave the figures below, and the stress row gives the sign-off run
 of 82675be, whose stress deck is the one in use. After commit 1d43cd1 only
-the time-outs, the documents and `signoff/pending` changed. No layout is
-extracted and the model is not built. Each cell gives the low range, then
-the high range, where the row has both. The margin is the worst figure's
-distance to the limit. "NaN stop" is a run that ngspice ended with "timestep
-too small" on the OSDI NaN (see the design notes).
+the time-outs, a comment in the fixture, the documents and `signoff/pending`
+changed. No layout is extracted and the model is not built. Each cell gives
+the low range, then the high range, where the row has both. The margin is
+the worst figure's distance to the limit. "NaN stop" is a run that ngspice
+ended with "timestep too small" on the OSDI NaN (see the design notes).
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
