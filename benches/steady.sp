@@ -2,7 +2,7 @@
 * the eight-period window follows four periods of settling at 10 ua and below, eight at 50
 * and 100 ua in the low range, where the slow corner and the mismatch samples settle more
 * slowly, and twelve at 50 and 100 ua in the high range, where the first periods lift vout
-* by about 25 mv and one mismatch sample at 100 ua still rang 1.34 mv in vctrl after eight
+* by 13 to 27 mv and one mismatch sample at 100 ua still rang 1.34 mv in vctrl after eight
 .param periods={load_ua < 30 ? 12 : (high_range > 0.5 ? 20 : 16)}
 .param tstop={min(periods / frequency_estimate, span * 1e-6)}
 

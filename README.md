@@ -150,8 +150,8 @@ with exit 2: the high-range `stress` run had not finished when its 40-minute
 time-out struck. In the sign-off run of 82675be the same deck had taken
 1,919 CPU s in the high range and 1,739 s in the low range, against 2,040 s
 for the low range here. The step and stress runs of this CI took 14 to 20 %
-more CPU time than the same decks there (the two quiescent runs +7 and -9
-%), so the machine was slower that day. Every other run gave the figures of
+more CPU time than the same decks there (the two quiescent runs +7 and
+-9 %), so the machine was slower that day. Every other run gave the figures of
 the results table. The runs took at least 46,800 CPU s in all (step 12,100,
 startup 8,400 with the stopped run at its wall time, reg 8,200, restart
 5,100, stability 3,200, stress at least 4,400 with the timed-out run at its
