@@ -1,15 +1,20 @@
 CONFIG := signoff/labile_tile.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typ light light-reg-typ light-reg-fast light-stability-typ light-stability-fast light-all crossed test unit signoff pending clean
+.PHONY: all typ typ-convert typ-ripple typ-efficiency light light-reg-typ light-reg-fast light-stability-typ light-stability-fast light-all crossed test unit signoff pending clean
 
 all: typ
 
-# the converter at typical in both ranges: vout, ripple and efficiency
+# the converter at typical in both ranges: vout, ripple and efficiency, five runs side by side
 typ:
-	$(SIM) convert --corner typ --at high_range=0,1
-	$(SIM) ripple --corner typ --at high_range=0,1
-	$(SIM) efficiency --corner typ
+	$(MAKE) --no-print-directory --output-sync=target -j 3 typ-convert typ-ripple typ-efficiency
+
+typ-convert:
+	$(SIM) convert -j 2 --corner typ --at high_range=0,1 --out build/typ/convert
+typ-ripple:
+	$(SIM) ripple -j 2 --corner typ --at high_range=0,1 --out build/typ/ripple
+typ-efficiency:
+	$(SIM) efficiency -j 1 --corner typ --out build/typ/efficiency
 
 # the light-load points that need more converter time than one signoff run allows, with
 # span_us raised, the 1 ns step bound and every time-out forty times longer; hours of cpu
