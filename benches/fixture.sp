@@ -15,9 +15,9 @@
 
 * the steady and stability benches start settled and see no load edge; they run at 0.5 ns,
 * which costs about a third less at 10 ua, where the bound sets nearly every point, and every
-* run of theirs finished at 0.5 ns at every corner. the step bench keeps 0.3 ns: at 0.5 ns
-* two of its six runs stopped on the nan after the load edge (the other four were ended by
-* hand then). a larger bound given for tmax (make light) holds for all of them
+* run of theirs finished at 0.5 ns at every corner. so does restart. the step bench takes
+* 0.4 ns: at 0.5 ns two of its six runs stopped on the nan after the load edge (the other four
+* were ended by hand then). a larger bound given for tmax (make light) holds for all of them
 .param tmax_settled={max(tmax, 0.5e-9)}
 
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,

@@ -35,8 +35,10 @@ v_en en_control 0 pwl(0 0 10p 1)
 
 * fixed length, whatever span_us says. a stalled ring draws dc, which the second half of the run
 * measures after the bias start-up. the en edge still takes about 20 mv from the soft-start
-* capacitor, and the halves of that window differ by about 1.3 % at typical
-.tran 10n 8u 0 {tmax}
+* capacitor, and the halves of that window differ by about 1.3 % at typical. nothing switches
+* after the bias start-up, so the bound is 1 ns, where the clocked benches need 0.3 ns
+.param tmax_idle={max(tmax, 1e-9)}
+.tran 10n 8u 0 {tmax_idle}
 
 .control
 set wr_singlescale
