@@ -574,3 +574,116 @@ of 10 us with en low, 21.5 us instead of 30 us, the same 18 us after en): its
 high-range run stopped on the OSDI NaN at 17.44 us, during the start-up after
 en, at the 0.3 ns bound after 1,700 s. The 30 us deck, which finished in both
 ranges in the sign-off run of 82675be, stays, with a 60-minute time-out.
+
+Wire estimate and step bound
+----------------------------
+
+The landings up to commit c082233 took 6,080 to 6,425 s of CI against the
+7,200 s landing limit, and nearly every time point of a converter run sits at
+the step bound between clock edges. A heavier per-net wire estimate with a
+larger bound was tried first on the hardest runs, with ``signoff sim`` and
+scratch copies of the configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate and bound
+     - Run
+     - Result
+   * - 5 fF, 1.5 ns
+     - ``reg`` 10 uA, typical, low range
+     - stopped at 14.83 us
+   * - 3 fF, 1 ns
+     - ``reg`` 10 uA, fast, both ranges; ``convert``, ``restart``, fast,
+       high range; ``step``, ``startup``, fast, low range
+     - ``reg`` high range stopped at 2.67 us, ``step`` at 43.34 us and
+       ``startup`` at 21.59 us; the other three finished
+   * - 3 fF, 0.7 ns; 5 fF, 0.7 and 1 ns
+     - ``reg`` 10 uA, fast, high range
+     - finished (2.62, 3.36 and 3.36 mV against 3.09 mV at 1 fF)
+   * - 3 fF, 0.5 ns
+     - ``step`` typical high range, ``startup`` fast low range
+     - finished
+
+Every stop that was followed (the first three and ``step`` at 43.34 us,
+each rerun with every node saved from a little before the stop) ended in the
+same place: the VCO's squarer in its regenerative flip, sq falling and sqb
+rising (or the reverse) between ring edges, with the rest of the converter
+quiet. ngdebug named only vin_line. A scratch run with 10 fF on sq and sqb
+and 1 fF on every other net still stopped at 1 ns, in the squarer again
+(``step`` fast, low range, at 40.23 us; ``startup`` fast, low range, at
+9.94 us, with steps of 0.2 to 0.5 ns just before the stop), so a larger
+capacitance on that pair alone does not free the bound either.
+
+A heavier estimate also broke the converter. With 3 fF on every net the S3A
+latch (sw_c_t and sw_c_c in module B's bottom-plate domain) fell into its off
+state as its domain lifted, so g3a followed cb_b and S3A never closed in the
+low range. Module A then carried no charge, the loop ran the clock 2.3 times
+faster for the same load (323 against 731 ns at 50 uA, typical), vctrl sat
+36 mV lower and the efficiency at 50 uA fell from 73.4 to 62.1 % (scratch
+``reg`` runs at 50 uA, typical, low range, with the input currents of the
+three supply pins). The high range, which does not use that latch, kept its
+clock. The drawn driver must show that this latch flips with its extracted
+nets (see the design review, simulation cost).
+
+So the estimate stays at 1 fF on every net. The bound that each bench could
+take on it is in the notes below (step bounds of the other benches).
+
+Stress from the natural operating point
+---------------------------------------
+
+The stress bench ramped the supply over 10 us with en low before en rose,
+11 of its 30 us with nothing switching at the 0.3 ns bound. It now starts from
+the natural operating point at full supply with en low, raises en after
+1 us and runs 18 us after it, as before. At the fast corner the low-range run
+took 137,268 points against 173,572 and gave 1.5634 V, and the high-range run
+1.5632 V (both 1.563 V before). No stress run ramps the supply with en low
+any more, and the start-up bench, which ramps it with en following, does not
+measure stress.
+At a 0.5 ns bound the high-range stress run stopped on the NaN at 1.49 us,
+and at 0.4 ns the low-range run at 3.02 us, so the bench keeps 0.3 ns.
+
+Lead-ins and the clock-locked step
+----------------------------------
+
+The settled start is already close to the settled state. Scratch ``reg``
+runs at 10, 50 and 100 uA in both ranges at typical and slow, with the
+zero node saved, started vctrl within 0.3 to 5 mV and the zero node within
+0.6 mV of their settled values, and the period averages of VOUT stepped by
+less than 1 mV from the third to the fifth period on. What the steady and
+stability benches simulate beyond that is the eight-period window and, in the
+high range, the ringing after the first periods, so none of their lead-ins
+was cut.
+
+The step bench was tried with its load step locked to the clock (latches in
+the bench catch two phi1 edges after an arming time and start the step at a
+set share of the measured period, the share where each run's step landed in
+the sign-off run of 1d43cd1), five estimated periods of lead-in instead of
+eight, and 8 us at 100 uA instead of 12. The five runs that were measured
+landed at 15, 48, 20, 99 and 32 % as intended, and the droop and recovery stayed within 0.6 mV and
+0.01 us except at slow in the low range (2.99 against 2.14 us). The
+high-range run at slow was refused because vctrl still moved 2.50 mV over
+the four periods before the step, and the shorter time at 100 uA moved
+every step-down recovery by 0.6 to 2.5 us (typical, low range: 5.80 against
+8.32 us; fast, low range: back within 25 mV after 6.81 us, where it had
+not been back after 12 us), because the integrator had not yet wound up to
+100 uA when the load fell. The row would have changed state through the
+bench, so the step bench keeps its lead-in, its 12 us at 100 uA and its
+fixed step time.
+
+Step bounds of the other benches
+--------------------------------
+
+All six ``step`` runs finished at a 0.4 ns bound, within 0.05 mV and
+0.01 us of the 0.3 ns runs and with the step landing within 0.5 % of the
+same place in the period (typical, low range: 166,772 points against
+210,567), so the step bench takes 0.4 ns; at 0.5 ns two of the six had
+stopped. All six ``restart`` runs finished at a 0.5 ns bound, within 0.05 us
+and 0.001 pC of the 0.3 ns runs (typical, low range: 58,138 points against
+72,804), so restart takes the 0.5 ns bound of the settled benches; at 0.7 ns
+its high-range run at slow stopped on the NaN at 4.62 us. The
+quiescent bench's ring is stalled after the bias starts, so it takes 1 ns:
+8,217 points against 26,873 and 0.27174 and 0.29432 uA, unchanged. At
+0.5 ns ``startup`` stopped on the NaN at slow in the low range at 13.95 us,
+and at 0.4 ns at fast in the high range at 12.61 us, two runs that finish at
+0.3 ns, so start-up keeps 0.3 ns.

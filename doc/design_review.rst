@@ -423,3 +423,46 @@ floating nodes.
        replaced by the rise half, and the document says which crossing its
        thresholds come from.
      - this document
+
+Simulation cost
+---------------
+
+These cases were found while the cost of CI was measured against the landing
+limit. They were worked through on runs of the converter and were not put to
+an independent reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - CI time against the landing limit. The landings up to commit
+       c082233 took 6,080 to 6,425 s against 7,200 s, with the wake bench,
+       the drawn core and the model bench still to come. Nearly every time
+       point sits at the step bound, and every larger bound that was tried
+       stopped on the OSDI NaN in the VCO's squarer.
+     - high
+     - Partly. Stress starts at full supply with en low, restart takes
+       0.5 ns and quiescent 1 ns (design notes, stress from the natural
+       operating point, step bounds of the other benches). The bound of the
+       step, start-up and stress benches is held by the squarer's
+       regenerative flip, which no wire estimate or capacitor on that pair
+       removed; the room left is in the README (simulation cost).
+     - the ``.ci/run`` of the README's simulation cost
+   * - 29
+     - A wire load of 3 fF on every net: the S3A latch falls into its off
+       state as module B's bottom plate lifts, S3A never closes in the low
+       range, the clock runs 2.3 times faster and the efficiency at 50 uA
+       falls from 73.4 to 62.1 % at typical.
+     - high
+     - Open. The schematic carries 1 fF on every net; the drawn driver's
+       extracted nets decide whether the latch needs a stronger kick or a
+       weaker hold.
+     - ``efficiency`` and ``convert`` on the extracted driver (not drawn
+       yet); scratch ``reg`` runs at 50 uA (design notes, wire estimate and
+       step bound)
