@@ -605,9 +605,9 @@ scratch copies of the configuration:
      - ``step`` typical high range, ``startup`` fast low range
      - finished
 
-Every stop that was followed (the first three and ``step`` at 43.34 us,
-each rerun with every node saved from a little before the stop) ended in the
-same place: the VCO's squarer in its regenerative flip, sq falling and sqb
+Three of the stops were followed (``reg`` at 14.83 and 2.67 us and ``step``
+at 43.34 us, each rerun with every node saved from a little before the
+stop), and each ended in the same place: the VCO's squarer in its regenerative flip, sq falling and sqb
 rising (or the reverse) between ring edges, with the rest of the converter
 quiet. ngdebug named only vin_line. A scratch run with 10 fF on sq and sqb
 and 1 fF on every other net still stopped at 1 ns, in the squarer again
@@ -616,10 +616,11 @@ and 1 fF on every other net still stopped at 1 ns, in the squarer again
 capacitance on that pair alone does not free the bound either.
 
 A heavier estimate also broke the converter. With 3 fF on every net the S3A
-latch (sw_c_t and sw_c_c in module B's bottom-plate domain) fell into its off
-state as its domain lifted, so g3a followed cb_b and S3A never closed in the
-low range. Module A then carried no charge, the loop ran the clock 2.3 times
-faster for the same load (323 against 731 ns at 50 uA, typical), vctrl sat
+latch (sw_c_t and sw_c_c, which sit in module B's bottom-plate domain) fell
+into its off state as that domain lifted, so g3a followed cb_b and S3A never
+closed in the low range. Module A's top plate then no longer discharged into
+VOUT (ct_a stayed above 0.62 V, against 0.39 V with 1 fF), the loop ran the
+clock 2.3 times faster for the same load (323 against 731 ns at 50 uA, typical), vctrl sat
 36 mV lower and the efficiency at 50 uA fell from 73.4 to 62.1 % (scratch
 ``reg`` runs at 50 uA, typical, low range, with the input currents of the
 three supply pins). The high range, which does not use that latch, kept its
@@ -639,8 +640,7 @@ the natural operating point at full supply with en low, raises en after
 took 137,268 points against 173,572 and gave 1.5634 V, and the high-range run
 1.5632 V (both 1.563 V before). No stress run ramps the supply with en low
 any more, and the start-up bench, which ramps it with en following, does not
-measure stress.
-At a 0.5 ns bound the high-range stress run stopped on the NaN at 1.49 us,
+measure stress. At a 0.5 ns bound the high-range stress run stopped on the NaN at 1.49 us,
 and at 0.4 ns the low-range run at 3.02 us, so the bench keeps 0.3 ns.
 
 Lead-ins and the clock-locked step
@@ -660,8 +660,9 @@ the bench catch two phi1 edges after an arming time and start the step at a
 set share of the measured period, the share where each run's step landed in
 the sign-off run of 1d43cd1), five estimated periods of lead-in instead of
 eight, and 8 us at 100 uA instead of 12. The five runs that were measured
-landed at 15, 48, 20, 99 and 32 % as intended, and the droop and recovery stayed within 0.6 mV and
-0.01 us except at slow in the low range (2.99 against 2.14 us). The
+landed at 15, 48, 20, 99 and 32 % as intended, and the droop and recovery
+stayed within 0.6 mV and 0.01 us except at slow in the low range (2.99
+against 2.14 us). The
 high-range run at slow was refused because vctrl still moved 2.50 mV over
 the four periods before the step, and the shorter time at 100 uA moved
 every step-down recovery by 0.6 to 2.5 us (typical, low range: 5.80 against
@@ -674,15 +675,15 @@ fixed step time.
 Step bounds of the other benches
 --------------------------------
 
-All six ``step`` runs finished at a 0.4 ns bound, within 0.05 mV and
-0.01 us of the 0.3 ns runs and with the step landing within 0.5 % of the
-same place in the period (typical, low range: 166,772 points against
-210,567), so the step bench takes 0.4 ns; at 0.5 ns two of the six had
+All six ``step`` runs finished at a 0.4 ns bound, with the figures of the
+0.3 ns runs to 0.1 mV and 0.01 us and the step landing within 0.5 % of the
+same place in the period (typical, low range: 166,818 points in the CI run
+of d1127dc against 210,567), so the step bench takes 0.4 ns; at 0.5 ns two of the six had
 stopped. All six ``restart`` runs finished at a 0.5 ns bound, within 0.05 us
-and 0.001 pC of the 0.3 ns runs (typical, low range: 58,138 points against
+and 0.01 pC of the 0.3 ns runs (typical, low range: 58,138 points against
 72,804), so restart takes the 0.5 ns bound of the settled benches; at 0.7 ns
-its high-range run at slow stopped on the NaN at 4.62 us. The
-quiescent bench's ring is stalled after the bias starts, so it takes 1 ns:
+its high-range run at slow stopped on the NaN at 4.62 us. The quiescent
+bench's ring is stalled after the bias starts, so it takes 1 ns:
 8,217 points against 26,873 and 0.27174 and 0.29432 uA, unchanged. At
 0.5 ns ``startup`` stopped on the NaN at slow in the low range at 13.95 us,
 and at 0.4 ns at fast in the high range at 12.61 us, two runs that finish at

@@ -453,7 +453,9 @@ an independent reader.
        step, start-up and stress benches is held by the squarer's
        regenerative flip, which no wire estimate or capacitor on that pair
        removed; the room left is in the README (simulation cost).
-     - the ``.ci/run`` of the README's simulation cost
+     - the ``.ci/run`` of commit d1127dc (48 minutes on that machine,
+       about 102 at the cost of a point in earlier CI runs; README,
+       simulation cost)
    * - 29
      - A wire load of 3 fF on every net: the S3A latch falls into its off
        state as module B's bottom plate lifts, S3A never closes in the low

@@ -43,23 +43,25 @@ still misses the 100 mV limit at every corner in the low range and at the
 fast corner in the high range after four recorded attempts (design notes,
 load step droop), so the row stays pending until the rest of the
 specification is built. The converter benches that start settled and see
-no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) take a
-0.5 ns step bound, the others 0.3 ns (see simulation cost).
+no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) and
+`restart` take a 0.5 ns step bound, `step` 0.4 ns, `startup` and `stress`
+0.3 ns and `quiescent` 1 ns. A larger bound stops on the OSDI NaN in the
+VCO's squarer, and a heavier wire estimate keeps the S3A latch from closing,
+so the points of CI fell by only about 10 %. CI took 48 minutes on a machine
+that spends half the CPU time on a point that earlier CI machines did, and
+would take about 102 minutes on those (see simulation cost).
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 1d43cd1 with nothing
-beside it (so the lock check was not applicable there), on the schematic
-with estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). That run ended SIGNOFF FAIL, because the high-range
-`stress` run struck its 40-minute time-out (see simulation cost); every
-other run gave the figures below, and the stress row gives the sign-off run
-of 82675be, whose stress deck is the one in use. After commit 1d43cd1 only
-the time-outs, a comment in the fixture, the documents and `signoff/pending`
-changed. No layout is extracted and the model is not built. Each cell gives
+`.ci/run` with an empty HOME in a clean clone of commit d1127dc with a copy
+of `shared/` beside it and nothing else running, on the schematic with
+estimated wire loads (1 fF on every net plus the wire loads in
+`spice/labile_tile.sp`). That run ended SIGNOFF OPEN with exit 0: every
+failed item is in `signoff/pending`. No layout is extracted and the model is
+not built. Each cell gives
 the low range, then the high range, where the row has both. The margin is
 the worst figure's distance to the limit. "NaN stop" is a run that ngspice
 ended with "timestep too small" on the OSDI NaN (see the design notes).
@@ -88,8 +90,8 @@ ended with "timestep too small" on the OSDI NaN (see the design notes).
 | stability, 1 uA (make light, 1 ns bound) | 25 % | stopped by hand / 0.19 % | not run | NaN stop at 744 us / not run | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
 | restart_leak (own row) | -1 to 1 pC | -0.006 / -0.005 pC | 0.20 / 0.20 pC | 0.22 / 0.24 pC | 0.76 pC | met |
-| restart_settle (own row) | 50 us | 8.38 / 7.28 us | 6.38 / 6.87 us | 8.34 / 6.61 us | 41.6 us | met |
-| stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V (82675be; 1.563 V / time-out in 1d43cd1) | 0.037 V | met in 82675be |
+| restart_settle (own row) | 50 us | 8.39 / 7.27 us | 6.38 / 6.87 us | 8.38 / 6.61 us | 41.6 us | met |
+| stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V | 0.037 V | met |
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
@@ -97,9 +99,14 @@ says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. All 12
 mismatch samples at 100 uA settled; sample 3 in the high range, refused at
 16 periods in the sign-off run of 82675be, settled at the 20 periods that the
 high range now takes (design notes, loop settling, droop and mismatch).
-The planted fault (`tests/faults/narrow_input.patch`, the OTA's vout-side
-input device drawn at half width) was caught in the same run: function_typ
-gave 37.3 and 41.8 mV on the patched copy against 25 mV.
+The stress row comes from a run that starts at full supply with en low (see
+simulation cost); the step bench now runs at a 0.4 ns bound and restart at
+0.5 ns. The step figures equal those of the 0.3 ns runs of the sign-off run
+of 1d43cd1 as this table rounds them, and the restart figures are within
+0.05 us and 0.01 pC of them. The planted fault
+(`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
+half width) was caught in the same run: function_typ gave 37.3 and 41.8 mV on
+the patched copy against 25 mV.
 
 ## Device count
 
@@ -115,61 +122,75 @@ gave 37.3 and 41.8 mV on the patched copy against 25 mV.
 ## Simulation cost
 
 Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
-reltol 1e-4 (`signoff/labile_tile.toml`). The benches that start settled and
-see no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) take
-a 0.5 ns step bound, the others 0.3 ns (`benches/fixture.sp`; the design
-notes give the runs that chose each). Between clock edges the bound alone
-sets the points, so the runs at 10 uA, where edges are far apart, cost the
-most; at 50 and 100 uA a 0.5 ns run has fewer points than a 0.3 ns one but
-costs about the same, since each point then costs more.
-About 90 % of the time is the load of the PSP103 devices. The table gives
-one run at typical in the low range from the sign-off run of the results
-(accepted points and CPU seconds as ngspice reports them, converter time
-from the deck). For a run that stops on the NaN, ngspice reports about twice
-the time that the run took, so the cost of a stopped run is given here and
-in `signoff/pending` as its wall time (one single-thread run on each core).
+reltol 1e-4 (`signoff/labile_tile.toml`). The step bound is 0.5 ns for the
+benches that start settled and see no load edge (`convert`, `efficiency`,
+`reg`, `ripple`, `stability`) and for `restart`, 0.4 ns for `step`, 0.3 ns
+for `startup` and `stress`, and 1 ns for `quiescent`, whose ring is stalled
+(`benches/fixture.sp` and the decks; the design notes give the runs that
+chose each). Between clock edges the bound alone sets the points, so the
+runs at 10 uA, where edges are far apart, cost the most. About 90 % of the
+time is the load of the PSP103 devices.
 
-| Bench | Bound | Converter time | Points | CPU s |
-|---|---|---|---|---|
-| convert, efficiency (50 uA) | 0.5 ns | 11.8 us (16 periods; 20 in the high range) | 35,655 | 437 |
-| ripple, reg (100 uA) | 0.5 ns | 5.9 us (16 periods; 20 in the high range) | 24,435 | 312 |
-| reg (10 uA) | 0.5 ns | 44 us (12 periods) | 97,690 | 777 |
-| reg (1 uA), stopped | 0.5 ns | 0.5 us | 1,230 | 13 |
-| quiescent (no load) | 0.3 ns | 8 us | 26,873 | 177 |
-| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 0.3 ns | 53.5 us | 210,567 | 1,850 |
-| startup (from the supply ramp) | 0.3 ns | 22 us | 105,995 | 998 |
-| stability (100 uA) | 0.5 ns | 10.3 us (28 periods) | 44,210 | 599 |
-| restart (2 us with en low, then 10 us) | 0.3 ns | 12 us | 72,804 | 874 |
-| stress (fast corner, from empty, then 100 uA) | 0.3 ns | 30 us | 173,572 | 2,040 |
-| bias_start (bias block alone) | | 40 us | 2,148 | 3 |
+The table comes from the `.ci/run` of commit d1127dc in a clean clone with an
+empty HOME, on 8 cores with nothing else running. Points and CPU seconds are
+ngspice's own figures, for one run at typical in the low range (the stress
+run is at fast) and summed over the bench's runs. The stopped start-up run
+(fast, low range) is counted as ngspice reports it, about twice its wall
+time.
 
-The `.ci/run` of commit 1d43cd1 ran on 8 cores with nothing else running, in
-a clean clone with an empty HOME. Its spec group took 6,845 s and the
-planted fault 518 s, 7,357 s (123 minutes) in all, and it ended SIGNOFF FAIL
-with exit 2: the high-range `stress` run had not finished when its 40-minute
-time-out struck. In the sign-off run of 82675be the same deck had taken
-1,919 CPU s in the high range and 1,739 s in the low range, against 2,040 s
-for the low range here. The step and stress runs of this CI took 14 to 20 %
-more CPU time than the same decks there (the two quiescent runs +7 and
--9 %), so the machine was slower that day. Every other run gave the figures of
-the results table. The runs took at least 46,800 CPU s in all (step 12,100,
-startup 8,400 with the stopped run at its wall time, reg 8,200, restart
-5,100, stability 3,200, stress at least 4,400 with the timed-out run at its
-40 minutes, convert, efficiency, ripple and quiescent 5,200), so 8 cores
-need at least 97 minutes for them; the hour aimed at is out of reach at
-these bounds. The runs that set the end are the two stress runs, which
-signoff starts after every locked row (at 72 minutes in that run), and the
-restart runs after them.
+| Bench | Bound | Converter time, one run | Points, one run | CPU s, one run | Runs | Points, all runs | CPU s, all runs |
+|---|---|---|---|---|---|---|---|
+| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 0.4 ns | 53.5 us | 166,818 | 662 | 6 | 1,009,605 | 4,495 |
+| reg (10 and 100 uA, 1 uA stopped after 0.5 us, 24 mismatch runs) | 0.5 ns | 44 us (10 uA, 12 periods) | 97,690 | 337 | 42 | 877,661 | 3,901 |
+| startup (from the supply ramp) | 0.3 ns | 22 us | 105,995 | 489 | 6 | 717,780 | 3,839 |
+| restart (2 us with en low, then 10 us) | 0.5 ns | 12 us | 58,138 | 306 | 6 | 426,486 | 2,335 |
+| stress (en low 1 us at full supply, then 18 us at 100 uA) | 0.3 ns | 19 us | 137,268 | 731 | 2 | 293,857 | 1,554 |
+| stability (100 uA; 1 uA stopped after 0.5 us) | 0.5 ns | 10.3 us (28 periods) | 44,210 | 207 | 12 | 240,286 | 1,138 |
+| convert (50 uA) | 0.5 ns | 11.8 us (16 periods; 20 in the high range) | 35,655 | 168 | 6 | 191,865 | 929 |
+| ripple (100 uA) | 0.5 ns | 5.9 us (16 periods; 20 in the high range) | 24,435 | 138 | 6 | 141,218 | 754 |
+| efficiency (50 uA) | 0.5 ns | 11.8 us | 35,655 | 168 | 3 | 102,940 | 487 |
+| quiescent (no load) | 1 ns | 8 us | 8,217 | 23 | 2 | 16,470 | 48 |
+| bias_start (bias block alone) | | 40 us | 2,148 | 1.5 | 3 | 6,418 | 4 |
+| all runs of the spec group | | | | | 94 | 4,024,586 | 19,484 |
 
-The slowest step run (slow corner, high range) took 44 minutes there against
-its 45-minute time-out. The time-outs are now at least about twice the
-longest run of each bench in that CI run (step 75, startup and stress 60,
-restart 45, quiescent 10 minutes; `signoff/labile_tile.toml`). A shorter
-stress deck was tried first, outside CI (`signoff sim`): the supply ramped
-in 2 us instead of 10 us with en low and the run ended at 21.5 us instead of
-30 us, with the same 18 us after en. Its high-range run stopped on the OSDI
-NaN at 17.44 us (138,514 points, 1,700 s of wall time), so the 30 us deck
-stays, with its 60 minutes. CI was not run again after these changes.
+The spec group took 2,642 s, the planted fault 214 s (two `convert` runs,
+85,518 points), and the whole `.ci/run` 2,857 s (48 minutes), with exit 0
+and SIGNOFF OPEN. The points of the spec group fell by about 10 % against
+the 4.5 million of the CI run of c082233 (step, restart, stress and
+quiescent; the other benches are unchanged and ran the same points). Most of
+the shorter wall time is the machine: a point cost 4.8 ms of CPU here, against
+about 10.4 ms in the CI run of 1d43cd1 (46,800 CPU s). At that cost the same
+runs would take about 102 minutes.
+
+No bench can be made much cheaper without a change to the circuit or a loss
+of coverage:
+
+- every bound above the present ones stopped at least one run on the OSDI
+  NaN (step at 0.5 ns, start-up at 0.4 and 0.5 ns, stress at 0.4 and 0.5 ns,
+  restart at 0.7 ns), and every stop that was followed ended in the VCO's
+  squarer in its regenerative flip (design notes, wire estimate and step
+  bound);
+- a heavier wire estimate stopped too, and with 3 fF on every net the S3A
+  latch stayed off in the low range (design review, case 29);
+- the settled start is within 0.3 to 5 mV of the settled vctrl, so what the
+  steady and stability benches simulate beyond it is their eight-period
+  windows and the ringing of the first high-range periods, and the step
+  bench needs its lead-in for the four periods before the step and its 12 us
+  at 100 uA so that the step down starts from a wound-up integrator (design
+  notes, lead-ins and the clock-locked step);
+- start-up needs 22 us for a settling of up to 15.4 us, and restart 10 us
+  after en for up to 8.4 us.
+
+Room under the 120-minute landing limit, at the utilisation of this run
+(92 % of 8 cores): about 6.6 million more points at this run's 4.8 ms a
+point, and about 0.75 million on a machine at the cost of the 1d43cd1 run,
+where the wake bench (about 0.6 million points) would leave almost nothing
+for the drawn core's extraction and converter runs or for the model bench.
+Under 60 minutes on this machine the room is about 1.1 million points.
+
+The time-outs are at least about twice the longest run of each bench in the
+CI run of 1d43cd1 (step 75, startup and stress 60, restart 45, quiescent
+10 minutes; `signoff/labile_tile.toml`).
 
 ## Where the load step lands
 
@@ -279,8 +300,9 @@ make test    # measurement tests, signoff run on every configuration, and the pe
 ```
 
 `make typ` runs the `convert` and `ripple` benches at the typical corner in
-both ranges and `efficiency` in the low range through `signoff sim`, and
-prints their figures. `make -j4 light` runs the light-load points that CI
+both ranges and `efficiency` in the low range through `signoff sim`, five
+runs side by side with their logs under `build/typ/`, and prints their
+figures. `make -j4 light` runs the light-load points that CI
 stops early (see below) at typical in both ranges and at the fast corner in
 the low range; each takes CPU hours, and `make light-all` runs every corner
 and the mismatch samples. `make crossed` runs the shortest
