@@ -17,9 +17,6 @@ v_load load_control 0 pwl(0 10 {t_step} 10 {t_step + 1u} 100 {t_down} 100 {t_dow
 
 .include benches/settled.sp
 
-* every run finished at 0.4 ns with the figures of the 0.3 ns runs to 0.1 mv and 0.01 us; at
-* 0.5 ns two of the six stopped on the nan
-.param tmax_step={max(tmax, 0.4e-9)}
 .tran 1n {tstop} 0 {tmax_step}
 
 .control
