@@ -47,9 +47,10 @@ no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) and
 `restart` take a 0.5 ns step bound, `step` 0.4 ns, `startup` and `stress`
 0.3 ns and `quiescent` 1 ns. A larger bound stops on the OSDI NaN in the
 VCO's squarer, and a heavier wire estimate keeps the S3A latch from closing,
-so the points of CI fell by only about 10 %. CI took 48 minutes on a machine
-that spends half the CPU time on a point that earlier CI machines did, and
-would take about 102 minutes on those (see simulation cost).
+so the points of CI fell by only about 10 %. CI took 48 minutes on this
+machine, where a point costs about half the CPU time that it cost in earlier
+CI runs; at their cost it would take about 102 minutes (see simulation
+cost).
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
