@@ -649,7 +649,7 @@ Lead-ins and the clock-locked step
 The settled start is already close to the settled state. Scratch ``reg``
 runs at 10, 50 and 100 uA in both ranges at typical and slow, with the
 zero node saved, started vctrl within 0.3 to 5 mV and the zero node within
-0.6 mV of their settled values, and the period averages of VOUT stepped by
+0.7 mV of their settled values, and the period averages of VOUT stepped by
 less than 1 mV from the third to the fifth period on. What the steady and
 stability benches simulate beyond that is the eight-period window and, in the
 high range, the ringing after the first periods, so none of their lead-ins
