@@ -136,8 +136,9 @@ The table comes from the `.ci/run` of commit d1127dc in a clean clone with an
 empty HOME, on 8 cores with nothing else running. Points and CPU seconds are
 ngspice's own figures, for one run at typical in the low range (the stress
 run is at fast) and summed over the bench's runs. The stopped start-up run
-(fast, low range) is counted as ngspice reports it, about twice its wall
-time.
+(fast, low range, on the NaN at 15.78 us at the 0.3 ns bound, 117,762 points)
+is counted as ngspice reports it (1,081 s), about twice its 541 s of wall
+time from the times of its run files.
 
 | Bench | Bound | Converter time, one run | Points, one run | CPU s, one run | Runs | Points, all runs | CPU s, all runs |
 |---|---|---|---|---|---|---|---|
