@@ -16,7 +16,6 @@ v_en en_control 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} 1)
 v_load load_control 0 pwl(0 1 {t_enable} 1 {t_enable + 1n} {load_ua})
 .ic v(vout)={setpoint}
 
-* every run finished at 0.5 ns, within 0.05 us and 0.01 pc of the 0.3 ns runs
 .tran 1n {tstop} 0 {tmax_settled}
 
 .control
