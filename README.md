@@ -96,7 +96,10 @@ ended with "timestep too small" on the OSDI NaN (see the design notes).
 | model_agreement | 10 mV | no model | | | | pending |
 
 The quiescent figure is the DC input current of the stalled ring (the bench
-says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. All 12
+says so for every run), with VOUT drifting by 0.002 and 0.001 mV/us. It
+holds only while the ring stays still: a stalled ring can creep until it
+completes an edge, which raises the average no-load current for a while,
+and that average is not measured. All 12
 mismatch samples at 100 uA settled; sample 3 in the high range, refused at
 16 periods in the sign-off run of 82675be, settled at the 20 periods that the
 high range now takes (design notes, loop settling, droop and mismatch).
