@@ -309,7 +309,7 @@ proc post::main {argv} {
     }
     set data [wave::read $path]
     switch -- $bench {
-        convert - reg {
+        convert - reg - enable {
             wave::report error_mv [post::error_mv $data]
         }
         ripple {

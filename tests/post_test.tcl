@@ -323,6 +323,9 @@ refuses file_garbled {wave::read [file join $root tests cases wave_garbled.txt]}
 refuses file_short_row {wave::read [file join $root tests cases wave_short_row.txt]} "*fields*"
 refuses file_missing {wave::read [file join $root tests cases no_such_file.txt]} "*cannot read*"
 refuses file_no_vector {post::error_mv [wave::read [file join $root tests cases wave_good.txt]]} "*no vector*"
+# the enable bench takes the regulation error: it reaches the same reader, not an unknown-bench error
+refuses main_enable_is_error {post::main [list enable [file join $root tests cases wave_good.txt]]} "*no vector*"
+refuses main_unknown_bench {post::main [list nobench [file join $root tests cases wave_good.txt]]} "*no bench called*"
 
 # edges: rising and falling are not swapped
 set t {0 1 2 3 4}

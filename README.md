@@ -51,6 +51,11 @@ so the points of CI fell by only about 10 %. CI took 48 minutes on this
 machine, where a point costs about half the CPU time that it cost in earlier
 CI runs; at their cost it would take about 102 minutes (see simulation
 cost).
+After an ordinary start by en in the high range at slow transistors, 1.14 V
+and 85 C, the loop locks at the top of the VCO range and VOUT settles
+43.59 mV (50 uA) and 32.48 mV (100 uA) above setpoint, against 25 mV (own
+row vout_error_after_enable, `signoff sim` of `enable` on this revision);
+it fails and is pending.
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
