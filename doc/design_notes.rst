@@ -219,10 +219,9 @@ itrack and with it the OTA tail grew past what the OTA's 4/5 um PMOS load
 mirror can source, and the tail then held vctrl low. The VCO ran at about
 70 MHz and VOUT climbed to 0.77 V with the loop locked. The same lock can
 follow any cold start, where vctrl begins near vss. The hold is removed, and
-the enable switch of the itrack copy is now a 0.5/1 um device. By hand
-calculation it limits itrack to about 6 to 9 uA over the corners, below the
-10 to 15 uA that the load mirror can source; the converter runs are the
-check.
+the enable switch of the itrack copy is now a 0.5/1 um device, meant to hold
+itrack below what the load mirror can source. It does not (see OTA and VCO
+locked at the top of the range).
 
 Start-up runaway and stall
 --------------------------
@@ -470,10 +469,49 @@ Block runs of the bias, OTA and VCO with VOUT held at 0.746 V against
 corner, with the clock at 52 to 85 MHz and itrack at 12 to 16 uA, against
 the few microamperes that the VCO's itrack limit was meant to allow. Both
 input devices of the OTA were in triode, so the 46 mV of error no longer
-moved vctrl. The low range escapes it. The locked-corner benches start far
-from it, but a run that drives vctrl that low (a burst after a large droop,
-or a start that runs away) can stay there. This is open; a lower itrack
-limit or a clamp on the bottom of vctrl are the candidates.
+moved vctrl. The low range escapes it.
+
+An ordinary start enters it at slow transistors, 1.14 V and 85 C in the
+high range. The soft start holds VOUT at 0.515 V (100 uA) and 0.541 V
+(50 uA), and the release meets an error of 0.16 to 0.19 V. The OTA pulls
+vctrl down with its whole tail, the ring speeds up and the tail, which is
+itrack, grows with it. ``enable`` (en rising over an empty output with the
+supply up, row vout_error_after_enable) gave 43.59 mV at 50 uA and 32.48 mV
+at 100 uA against 25 mV, with vctrl at 0.387 V and the clock at 44 MHz. The
+converter benches ran at the locked corners only, where ss is at -20 C,
+and the settled ones never pass through the release.
+
+Cause: the 4/5 um PMOS load carries half the tail, and at a few
+microamperes its source-gate voltage drops the mirror node below what keeps
+the input devices in saturation. The tail node, the mirror and vctrl then
+sit together near 0.38 V (block run at slow transistors and 85 C: 0.370,
+0.382 and 0.388 V), and the OTA's output current changes sign with vctrl
+instead of with the error. A DC sweep of vctrl on the bias, OTA and VCO
+blocks with VOUT 20 mV high found the OTA pulling vctrl down for every
+vctrl from 0.39 to 0.72 V at slow transistors and 85 C, where itrack is
+4 to 9.6 uA, and a stable zero of its output current at vctrl 0.36 to
+0.48 V at each corner swept (the three locked ones, slow transistors at
+1.14 V and 85 C, fast at 1.14 V and -20 C) for VOUT 5, 20 and 46 mV high.
+The same sweep put itrack at vctrl 0.1 V at 10 uA (slow transistors, 85 C)
+to 17 uA (fast), not the 6 to 9 uA of the hand calculation above, so the
+enable device is no limit that the old load could carry.
+
+Fix: the load mirror is 10/2 um, a W/L of 5 against 0.8 in the same area,
+so its source-gate voltage at the largest itrack leaves the input devices
+in saturation. The same sweep finds no zero below 0.97 V at any of those
+corners and errors (the first zero is the OTA's balance with VOUT held
+high, at the slow end of the range), and transient block runs started at
+vctrl 0.1 and 0.41 V with VOUT 10, 46 and 100 mV high rose to 0.82 V or
+above at each of those corners. With vctrl held at 0.8 V the input offset
+that the load gives fell from +4.7 mV (slow transistors, 85 C) and +5.1 mV
+(typical) to +0.03 and -0.05 mV; at 0.6 V, where the old load gave no
+balance within 30 mV, it is -2.3 and -3.7 mV. The transconductance is
+within 4 % of the old (9.0 and 36 uS at 0.8 V). ``enable`` then gave
+0.26 mV (50 uA) and 0.02 mV (100 uA), with vctrl settled at 0.785 and
+0.742 V 4 to 6 us after the release. A lower itrack limit was not taken: the old load already
+turned the OTA's sign at the 4 uA that vctrl 0.72 V gives at slow
+transistors and 85 C, and the 100 uA point there settles at 0.742 V, where
+the sweep gives 2.1 uA.
 
 
 VOUT high at 1 uA at the fast corner

@@ -249,12 +249,13 @@ read the converter's ``startup`` run at typical.
        0.44 itrack, so vctrl slews on the 0.2 pF ripple capacitor and the
        clock ran to 64.5 MHz within 170 ns in a block run at typical.
      - high
-     - Open. The step relies on the same slew (see the control loop
+     - The slew stays, since the step relies on it (see the control loop
        document, large signals). A stack of three zero devices, linear up
-       to the whole tail, was tried and ran the settled ``convert`` at
-       typical in bursts, so it was not kept. The high-range ``startup``
-       runs show what the release does at each corner.
-     - ``startup`` and ``step``, both ranges
+       to the whole tail, ran the settled ``convert`` at typical in bursts,
+       so it was not kept. The 10/2 um load mirror keeps the OTA's sign up
+       to the largest itrack, so the loop leaves the top of the range.
+     - ``startup`` and ``step``, both ranges; ``enable`` at slow
+       transistors and 85 C (vout_error_after_enable)
    * - 17
      - The preset point does not follow the load. It is 1.44 MHz (slow),
        2.34 MHz (typical) and 7.1 MHz (fast), while 1 uA at the fast corner

@@ -21,7 +21,11 @@ proportional gain and the zero follow the switching frequency at every load.
    * - proportional gain gm R_z
      - about 1.2
    * - itrack
-     - about 0.2 pA/Hz, limited to a few uA by the VCO's enable device
+     - about 0.2 pA/Hz; at most 10 uA (slow transistors, 85 C) to 17 uA
+       (fast) with vctrl at 0.1 V, set by the VCO's enable device
+   * - load mirror
+     - 10/2 um PMOS, carries the largest itrack with the input devices in
+       saturation
    * - tail floor
      - 0.03 nA (typical) to 0.5 nA (fast), under itrack at 1 uA
 
@@ -132,7 +136,17 @@ from wherever the supply ramp left vctrl.
 The start point is a fixed current, so it does not follow the load. A start
 at 1 uA pumps VOUT towards its no-load level (about 0.63 V at the fast
 corner) during the hold, the ring then stops, and VOUT comes back to the
-setpoint only through the load. In the high range the release meets the
-error between the 2:1 level and 0.70 V, so the OTA starts saturated. Both
-come from block runs and hand calculation of the design review, where they
-are open cases.
+setpoint only through the load; this comes from block runs and hand
+calculation of the design review, where it is an open case.
+
+In the high range the release meets the error between the 2:1 level and
+0.70 V, so the OTA starts saturated, pulls vctrl down with its whole tail,
+and the clock runs towards the top of its range, where itrack is largest.
+The load mirror keeps the input devices in saturation up to the largest
+itrack, so the OTA's output current follows the sign of the error at every
+vctrl and the loop comes back. A DC sweep of vctrl on the bias, OTA and VCO
+blocks with VOUT 5 to 46 mV high shows the OTA raising vctrl everywhere
+from 0.1 V to at least 0.97 V, at the three locked corners, at slow
+transistors and 1.14 V at 85 C and at fast transistors and 1.14 V at
+-20 C. The ``enable`` bench starts the converter this way at slow
+transistors, 1.14 V and 85 C (see the README).

@@ -13,8 +13,11 @@ xm_in_vout mirror vout tail vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68
 xm_in_vref vctrl vref tail vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * load mirror
-xm_load_diode mirror mirror vctl vctl sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_load_out vctrl mirror vctl vctl sg13_lv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* w/l of 5 so that the whole itrack that the vco lets through at the top of its range (10 to
+* 17 ua) leaves the input devices in saturation at 1.14 v and 85 c, and the ota's output follows
+* the sign of the error at every vctrl instead of locking the loop at the top of the range
+xm_load_diode mirror mirror vctl vctl sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_load_out vctrl mirror vctl vctl sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * zero resistor bias
 xm_zero_copy_top zero_bias itrack zero_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ copies a quarter of itrack

@@ -99,7 +99,7 @@ xc_nand2_a nand2_a vss cap_cmim w=2.6u l=2.6u
 
 * itrack
 xm_track track vctrl vctl vctl sg13_lv_pmos w=6.6u l=0.5u as=2.244p ad=2.244p ps=13.88u pd=13.88u
-* the enable switch also limits itrack to a few ua. with vctrl low after a cold start a larger
-* tail outran the ota's load mirror, held vctrl low and locked the vco at the top of its range
+* the enable switch also bounds itrack at the top of the range, to 10 to 17 ua with vctrl at
+* 0.1 v over the corners, which the ota's load mirror is sized to carry
 xm_track_en itrack en_b track vctl sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends

@@ -51,11 +51,6 @@ so the points of CI fell by only about 10 %. CI took 48 minutes on this
 machine, where a point costs about half the CPU time that it cost in earlier
 CI runs; at their cost it would take about 102 minutes (see simulation
 cost).
-After an ordinary start by en in the high range at slow transistors, 1.14 V
-and 85 C, the loop locks at the top of the VCO range and VOUT settles
-43.59 mV (50 uA) and 32.48 mV (100 uA) above setpoint, against 25 mV (own
-row vout_error_after_enable, `signoff sim` of `enable` on this revision);
-it fails and is pending.
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
@@ -269,22 +264,26 @@ comparator's boost did not act and the loop did not limit-cycle.
 
 `make crossed` runs `convert` in both ranges and `bias_start` at four
 corners that cross the locked ones. It was run once on the circuit of this
-revision, outside CI.
+revision (the 10/2 um load mirror), outside CI, with the same commands at
+`-j 6`.
 
 | Corner | Process, supply, temperature, res, cap | convert, low / high range | bias_start |
 |---|---|---|---|
-| slow_high_supply | ss, 1.26 V, -20 C, wcs, bcs | 0.14 / 1.31 mV | 2.70 us |
-| fast_low_supply | ff, 1.14 V, 85 C, bcs, bcs | 2.73 / 5.22 mV | 0.62 us |
-| slow_passives_opposite | ss, 1.14 V, -20 C, bcs, wcs | 0.84 / 2.68 mV | 1.91 us |
-| fast_passives_opposite | ff, 1.26 V, 85 C, wcs, wcs | 2.01 / 3.53 mV | 0.76 us |
+| slow_high_supply | ss, 1.26 V, -20 C, wcs, bcs | 0.95 / 0.44 mV | 2.70 us |
+| fast_low_supply | ff, 1.14 V, 85 C, bcs, bcs | 0.11 / 0.39 mV | 0.62 us |
+| slow_passives_opposite | ss, 1.14 V, -20 C, bcs, wcs | 0.66 / 0.14 mV | 1.91 us |
+| fast_passives_opposite | ff, 1.26 V, 85 C, wcs, wcs | 0.19 / 0.22 mV | 0.76 us |
 
 Every figure meets its row (25 mV and 10 us), and no run stopped. On an
 earlier revision the start point taken from the supply had failed at two
 crossings (see the design notes, start point at crossed corners); the start
-point now reads the process from the kit. Temperature crossings (ss at
-85 C, ff at -20 C) are not run, because no `.param` can see the temperature
-and the start point assumes the temperature of each process's locked
-corner.
+point now reads the process from the kit. The settled benches do not run
+the temperature crossings (ss at 85 C, ff at -20 C), because no `.param`
+can see the temperature and the settled start assumes the temperature of
+each process's locked corner. One of them, ss at 1.14 V and 85 C, is the
+own row vout_error_after_enable in the high range, which starts from en
+with the supply up and needs no start point (see results); ff at -20 C is
+not run on the converter.
 
 ## Tools
 
