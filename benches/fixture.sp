@@ -16,11 +16,10 @@
 * the steady and stability benches start settled and see no load edge; they run at 0.5 ns,
 * which costs about a third less at 10 ua, where the bound sets nearly every point, and every
 * run of theirs finished at 0.5 ns at every corner. so did every restart run, within 0.05 us
-* and 0.01 pc of its 0.3 ns figures. the step bench takes 0.4 ns, where every run finished
-* with the figures of the 0.3 ns runs to 0.1 mv and 0.01 us; at 0.5 ns two of its six runs
-* stopped on the nan after the load edge (the other four were ended by hand then). a larger
-* bound given for tmax (make light) holds for all of them
-.param tmax_settled={max(tmax, 0.5e-9)} tmax_step={max(tmax, 0.4e-9)}
+* and 0.01 pc of its 0.3 ns figures. the step bench keeps 0.3 ns: at 0.4 ns its slow
+* low-range run stopped on the nan at 13.3 us, before the load edge. a larger bound given for
+* tmax (make light) holds for all of them
+.param tmax_settled={max(tmax, 0.5e-9)}
 
 * expected clock, scaled from convert runs at 50 ua, and the control voltage that gives it,
 * fitted to the period-averaged vctrl of settled runs at 10 to 100 ua (the vco gain falls

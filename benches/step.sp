@@ -17,7 +17,7 @@ v_load load_control 0 pwl(0 10 {t_step} 10 {t_step + 1u} 100 {t_down} 100 {t_dow
 
 .include benches/settled.sp
 
-.tran 1n {tstop} 0 {tmax_step}
+.tran 1n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
