@@ -236,9 +236,11 @@ the same rows are rows of the project's own, which gate CI. `make -j4 light`
 runs the 1 uA points through `signoff sim` with `span_us` raised, the 1 ns
 bound and every time-out forty times longer (`signoff/light/labile_tile.toml`).
 
-It was run on the circuit of this revision, with `reg` still at 16 periods
+It was run on the circuit of commit 82675be, before the OTA's load mirror
+became 10/2 um, and has not been run on this circuit; the figures below are
+that circuit's. `reg` was still at 16 periods
 (the 10 uA and lighter runs of `steady.sp` were cut to 12 periods after it),
-six runs side by side on the 8 cores. CPU seconds are ngspice's own figure
+and six runs ran side by side on the 8 cores. CPU seconds are ngspice's own figure
 for a finished run.
 
 | Run | Converter time | Points | CPU s | Result |
