@@ -726,3 +726,42 @@ bench's ring is stalled after the bias starts, so it takes 1 ns:
 0.5 ns ``startup`` stopped on the NaN at slow in the low range at 13.95 us,
 and at 0.4 ns at fast in the high range at 12.61 us, two runs that finish at
 0.3 ns, so start-up keeps 0.3 ns.
+
+Once the OTA's load mirror was 10/2 um (see OTA and VCO locked at the top of
+the range), the step run at slow in the low range stopped on the NaN at
+13.3 us at 0.4 ns, before the load edge, and finished at 0.3 ns (droop
+94.6 mV, down-recovery 4.76 us), so the step bench is back at 0.3 ns.
+
+
+Squarer capacitors
+------------------
+
+The CI run of commit 75c4a0f, the first with the 10/2 um load mirror,
+stopped six converter runs on the NaN: the settled start at slow in the low
+range at 100 uA, shared by ``reg``, ``ripple`` and ``stability`` (2.39 us,
+0.5 ns bound), ``restart`` at fast in the low and high ranges (4.54 and
+6.38 us, 0.5 ns) and ``step`` at fast in the high range (13.6 us, 0.3 ns).
+The first, rerun with every node saved from 2.36 us, ended in the squarer's
+regenerative flip again: sq falling from 1.14 to 0.50 V and sqb rising to
+0.45 V over the last 14 ns, with the steps shrinking from 0.5 to 0.35 ns.
+Copies of the four stopped decks with an ideal capacitor on sq and sqb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - ``reg`` slow, low, 100 uA
+     - ``restart`` fast, low
+     - ``restart`` fast, high
+   * - 10 fF
+     - finished (0.56 mV, ripple 22.0 mV)
+     - stopped at 10.4 us
+     - finished
+   * - 20 fF
+     - finished (0.53 mV, ripple 21.6 mV)
+     - finished
+     - finished
+
+The ``step`` copies were ended unfinished to free the machine for CI. The
+VCO now carries a 20 fF MIM capacitor on each of sq and sqb; ``convert`` at
+typical gave 0.52 and 0.14 mV with them. @SQCI@

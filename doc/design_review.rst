@@ -452,8 +452,9 @@ an independent reader.
        0.5 ns and quiescent 1 ns (design notes, stress from the natural
        operating point, step bounds of the other benches). The bound of the
        step, start-up and stress benches is held by the squarer's
-       regenerative flip, which no wire estimate or capacitor on that pair
-       removed; the room left is in the README (simulation cost).
+       regenerative flip, which no wire estimate removed; its 20 fF
+       capacitors (design notes, squarer capacitors) were not tried at
+       larger bounds. The room left is in the README (simulation cost).
      - the ``.ci/run`` of commit d1127dc (48 minutes on that machine,
        about 102 at the cost of a point in earlier CI runs; README,
        simulation cost)

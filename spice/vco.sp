@@ -58,8 +58,8 @@ xm_sqb_p sqb sq vctl vctl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 xm_sqb_n sqb sq vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm_x_p x sqb vctl vctl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xm_x_n x sqb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 20 ff on each of the squarer's two nodes slows its regenerative flip to a few ns. the
-* converter's transient stopped on the psp nan inside that flip at the 0.3 and 0.5 ns bounds
+* 20 ff on each of the squarer's two nodes slows its regenerative flip, inside which the
+* converter's transient stopped on the psp nan at the 0.3 and 0.5 ns bounds with 1 ff
 xc_sq sq vss cap_cmim w=3.65u l=3.65u
 xc_sqb sqb vss cap_cmim w=3.65u l=3.65u
 

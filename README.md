@@ -118,8 +118,8 @@ the patched copy against 25 mV.
 |---|---|---|---|
 | tile | 13 | 13 | |
 | driver | 145 | 153 | idle holds on every floating latch |
-| vco | 60 | 60 | 10 fF on each dead-time node and on three stack midpoints |
-| ota | 21 | 38 | window comparator, droop and rise currents |
+| vco | 60 | 60 | 10 fF on each dead-time node and on three stack midpoints, 20 fF on each squarer node |
+| ota | 21 | 38 | window comparator, droop and rise currents; 10/2 um load mirror |
 | bias | 18 | 18 | |
 | converter | 257 | 282 | |
 
