@@ -716,7 +716,7 @@ Step bounds of the other benches
 All six ``step`` runs finished at a 0.4 ns bound, with the figures of the
 0.3 ns runs to 0.1 mV and 0.01 us and the step landing within 0.5 % of the
 same place in the period (typical, low range: 166,818 points in the CI run
-of d1127dc against 210,567), so the step bench takes 0.4 ns; at 0.5 ns two of the six had
+of d1127dc against 210,567), so the step bench took 0.4 ns; at 0.5 ns two of the six had
 stopped. All six ``restart`` runs finished at a 0.5 ns bound, within 0.05 us
 and 0.01 pC of the 0.3 ns runs (typical, low range: 58,138 points against
 72,804), so restart takes the 0.5 ns bound of the settled benches; at 0.7 ns
@@ -764,4 +764,12 @@ Copies of the four stopped decks with an ideal capacitor on sq and sqb:
 
 The ``step`` copies were ended unfinished to free the machine for CI. The
 VCO now carries a 20 fF MIM capacitor on each of sq and sqb; ``convert`` at
-typical gave 0.52 and 0.14 mV with them. @SQCI@
+typical gave 0.52 and 0.14 mV with them. The CI run of commit 72304cf with
+them finished all 96 runs of the spec group at the same bounds, with no NaN
+stop. In that run the quiescent share of the loss at 50 uA rose from 1.79 to
+2.06 uW at typical and from 2.70 to 3.53 uW at fast against the CI run of
+75c4a0f, and the efficiency at fast fell from 67.1 to 65.7 %, which fits a
+longer crowbar current in the inverter that sq drives, though that current
+was not measured. The step down-recovery at fast in the low range, 6.77 us
+in a ``signoff sim`` at 0.4 ns without the capacitors, did not come back
+within 25 mV by the end of the run (11.99 us, counted to the end).

@@ -455,8 +455,8 @@ an independent reader.
        regenerative flip, which no wire estimate removed; its 20 fF
        capacitors (design notes, squarer capacitors) were not tried at
        larger bounds. The room left is in the README (simulation cost).
-     - the ``.ci/run`` of commit d1127dc (48 minutes on that machine,
-       about 102 at the cost of a point in earlier CI runs; README,
+     - the ``.ci/run`` of commit 72304cf (43 minutes on that machine,
+       about 112 at the cost of a point in earlier CI runs; README,
        simulation cost)
    * - 29
      - A wire load of 3 fF on every net: the S3A latch falls into its off

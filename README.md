@@ -30,68 +30,71 @@ non-overlapping phases clock the tile through bootstrapped floating drivers.
 ## Status
 
 All five blocks are at their second cut, and the whole converter regulates at
-10 to 100 uA in both ranges at the typical, slow and fast corners, and at
-1 uA in the runs that `make light` has made. The driver has 153 MOS, the OTA
-38 and the converter 282. Every floating latch of the driver is held in its
-idle state while its input is idle, so with en low only the two bottom-plate
-switches conduct, whatever the latches powered up in (see the design notes,
-converter shorted while en is low). A window comparator beside the OTA gives
-the loop a large-signal path whose speed does not depend on the switching
-frequency (see the control loop document), which took the load-step droop
-at the fast corner in the low range from 183.5 mV to 106.1 mV. The droop
-still misses the 100 mV limit at every corner in the low range and at the
-fast corner in the high range after four recorded attempts (design notes,
-load step droop), so the row stays pending until the rest of the
-specification is built. The converter benches that start settled and see
-no load edge (`convert`, `efficiency`, `reg`, `ripple`, `stability`) and
-`restart` take a 0.5 ns step bound, `step` 0.4 ns, `startup` and `stress`
-0.3 ns and `quiescent` 1 ns. A larger bound stops on the OSDI NaN in the
-VCO's squarer, and a heavier wire estimate keeps the S3A latch from closing,
-so the points of CI fell by only about 10 %. CI took 48 minutes on this
-machine, where a point costs about half the CPU time that it cost in earlier
-CI runs; at their cost it would take about 102 minutes (see simulation
-cost).
+10 to 100 uA in both ranges at the typical, slow and fast corners, in the
+high range after a start by en at slow transistors, 1.14 V and 85 C, and at
+1 uA in the runs that `make light` made on an earlier circuit. The driver
+has 153 MOS, the OTA 38 and the converter 282. Every floating latch of the
+driver is held in its idle state while its input is idle, so with en low
+only the two bottom-plate switches conduct, whatever the latches powered up
+in (see the design notes, converter shorted while en is low). A window
+comparator beside the OTA gives the loop a large-signal path whose speed
+does not depend on the switching frequency (see the control loop document).
+The OTA's 10/2 um load mirror carries the largest itrack with its input
+devices in saturation, so the loop cannot stay at the top of the VCO range
+(design notes, OTA and VCO locked at the top of the range). The load-step
+droop still misses the 100 mV limit at typical and fast in the low range
+and at fast in the high range after four recorded attempts (design notes,
+load step droop), and the step down-recovery at fast in the low range
+misses 10 us, so both rows stay pending until the rest of the specification
+is built. The converter benches that start settled and see no load edge
+(`convert`, `efficiency`, `reg`, `ripple`, `stability`) and `restart` take a
+0.5 ns step bound, `step`, `startup`, `stress` and `enable` 0.3 ns and
+`quiescent` 1 ns. A larger bound stops on the OSDI NaN in the VCO's
+squarer, and a heavier wire estimate keeps the S3A latch from closing. CI
+took 41 to 43 minutes on this machine (see simulation cost).
 Everything unmet stands in `signoff/pending` with its reason. Nothing is
 drawn, and the real-number model is not built.
 
 ## Results
 
 The figures below come from `signoff run signoff/labile_tile.toml`, run by
-`.ci/run` with an empty HOME in a clean clone of commit d1127dc with a copy
+`.ci/run` with an empty HOME in a clean clone of commit 72304cf with a copy
 of `shared/` beside it and nothing else running, on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). That run ended SIGNOFF OPEN with exit 0: every
-failed item is in `signoff/pending`. No layout is extracted and the model is
-not built. Each cell gives
-the low range, then the high range, where the row has both. The margin is
-the worst figure's distance to the limit. "NaN stop" is a run that ngspice
-ended with "timestep too small" on the OSDI NaN (see the design notes).
+`spice/labile_tile.sp`). That run ended SIGNOFF FAIL on one item alone,
+step_down_recovery, whose pending row had been removed and is now back;
+the `.ci/run` of commit 33963da, the same circuit and benches with that row
+back, ran the same 4,449,751 points to the same figures and ended SIGNOFF
+OPEN with exit 0 in 2,485 s: every failed item is in `signoff/pending`. No
+layout is extracted and the model is not built. Each cell gives the low range, then the high range, where the row has both. The margin is
+the worst figure's distance to the limit.
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
-| function_typ (VOUT error at 50 uA) | 25 mV | 1.15 / 2.69 mV | | | 22.3 mV | met |
-| function_corners | 25 mV | 1.15 / 2.69 mV | 0.84 / 2.66 mV | 1.99 / 3.58 mV | 21.4 mV | met |
-| vout_error, 10 uA | 25 mV | 0.61 / 1.77 mV | 0.48 / 1.29 mV | 2.02 / 3.09 mV | 21.9 mV | met (own row vout_error_loaded) |
-| vout_error, 100 uA | 25 mV | 1.49 / 3.46 mV | 1.36 / 3.77 mV | 2.26 / 4.29 mV | 20.7 mV | met (own row vout_error_loaded) |
-| vout_error, 1 uA (make light, 1 ns bound) | 25 mV | 1.15 / 1.86 mV | not run | 16.5 mV / not run | 8.5 mV | pending (tool) |
-| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.20 to 2.44 mV / 2.25 to 4.79 mV | | | 20.2 mV | met (own row vout_error_mismatch_full_load) |
+| function_typ (VOUT error at 50 uA) | 25 mV | 0.52 / 0.14 mV | | | 24.5 mV | met |
+| function_corners | 25 mV | 0.52 / 0.14 mV | 0.62 / 0.14 mV | 0.17 / 0.20 mV | 24.4 mV | met |
+| vout_error, 10 uA | 25 mV | 0.72 / 0.13 mV | 0.50 / 0.32 mV | 0.37 / 0.64 mV | 24.3 mV | met (own row vout_error_loaded) |
+| vout_error, 100 uA | 25 mV | 0.54 / 0.12 mV | 0.53 / 0.16 mV | 0.27 / 0.16 mV | 24.5 mV | met (own row vout_error_loaded) |
+| vout_error, 1 uA (make light, 1 ns bound, circuit of 82675be) | 25 mV | 1.15 / 1.86 mV | not run | 16.5 mV / not run | 8.5 mV | pending (tool) |
+| vout_error_after_enable (own row; slow transistors, 1.14 V, 85 C, high range, 50 / 100 uA) | 25 mV | | 0.26 / 0.02 mV | | 24.7 mV | met |
+| vout_error_mismatch, 100 uA, 6 samples | 25 mV | 0.32 to 2.51 mV / 0.31 to 1.81 mV | | | 22.5 mV | met (own row vout_error_mismatch_full_load) |
 | vout_error_mismatch, 1 uA, 6 samples | 25 mV | stopped after 0.5 us | | | | pending (tool) |
-| efficiency (low range, 50 uA) | at least 55 % | 72.8 % | 73.5 % | 67.3 % | 12.3 % | met |
-| efficiency_stretch | at least 70 % | 72.8 % | | | 2.8 % | met (stretch) |
-| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.16, 0.40, 1.97, 1.82 uW | 3.82, 0.58, 2.68, 1.93 uW | 6.82, 0.37, 2.27, 2.73 uW | | recorded |
+| efficiency (low range, 50 uA) | at least 55 % | 72.2 % | 73.4 % | 65.7 % | 10.7 % | met |
+| efficiency_stretch | at least 70 % | 72.2 % | | | 2.2 % | met (stretch) |
+| loss split at 50 uA: conduction, bottom plate, gate drive, quiescent | recorded | 5.23, 0.39, 1.94, 2.06 uW | 3.87, 0.57, 2.62, 2.01 uW | 6.92, 0.36, 2.24, 3.53 uW | | recorded |
 | quiescent | 3 uA | 0.272 / 0.294 uA | | | 2.71 uA | met |
 | quiescent_stretch | 1 uA | 0.272 / 0.294 uA | | | 0.71 uA | met (stretch) |
-| ripple (100 uA) | 50 mV | 32.8 / 22.2 mV | 21.7 / 10.6 mV | 45.4 / 33.3 mV | 4.6 mV | met |
-| step_droop | 100 mV | 111.1 / 78.4 mV | 100.7 / 51.9 mV | 106.1 / 101.0 mV | -11.1 mV | pending |
-| step_recovery | 10 us | 3.41 / 1.97 us | 2.14 / 1.32 us | 2.09 / 1.14 us | 6.6 us | met |
-| step_down_recovery (own row) | 10 us | 8.32 / 6.01 us | 4.06 / 3.43 us | not back within 25 mV by the end of the run (11.99 us) / 7.49 us | | pending |
-| where the step landed (phase_pct) | | 15 / 48 % | 20 / 80 % | 100 / 32 % | | recorded |
-| startup | 50 us | 15.4 / 14.6 us | 14.5 / 14.7 us | NaN stop / 13.6 us | 34.6 us | pending (tool) |
-| stability, 100 uA | 25 % | 1.02 / 1.08 % | 1.58 / 2.04 % | 0.58 / 0.44 % | 23.0 % | met (own row stability_full_load) |
-| stability, 1 uA (make light, 1 ns bound) | 25 % | stopped by hand / 0.19 % | not run | NaN stop at 744 us / not run | | pending (tool) |
+| ripple (100 uA) | 50 mV | 34.4 / 23.1 mV | 21.6 / 11.7 mV | 48.1 / 34.4 mV | 1.9 mV | met |
+| step_droop | 100 mV | 121.8 / 97.9 mV | 94.9 / 47.9 mV | 104.3 / 100.3 mV | -21.8 mV | pending |
+| step_recovery | 10 us | 1.35 / 1.96 us | 2.02 / 0.85 us | 3.35 / 1.88 us | 6.6 us | met |
+| step_down_recovery (own row) | 10 us | 7.01 / 4.66 us | 4.63 / 2.94 us | not back within 25 mV by the end of the run (11.99 us) / 5.96 us | | pending |
+| where the step landed (phase_pct) | | 2 / 28 % | 5 / 51 % | 87 / 14 % | | recorded |
+| startup | 50 us | 15.4 / 14.4 us | 14.1 / 14.2 us | 15.4 / 13.6 us | 34.6 us | met |
+| stability, 100 uA | 25 % | 1.10 / 1.02 % | 1.60 / 2.21 % | 0.66 / 0.45 % | 22.8 % | met (own row stability_full_load) |
+| stability, 1 uA (make light, 1 ns bound, circuit of 82675be) | 25 % | stopped by hand / 0.19 % | not run | NaN stop at 744 us / not run | | pending (tool) |
 | bias_start | 10 us | 1.13 us | 2.87 us | 0.62 us | 7.1 us | met |
 | restart_leak (own row) | -1 to 1 pC | -0.006 / -0.005 pC | 0.20 / 0.20 pC | 0.22 / 0.24 pC | 0.76 pC | met |
-| restart_settle (own row) | 50 us | 8.39 / 7.27 us | 6.38 / 6.87 us | 8.38 / 6.61 us | 41.6 us | met |
+| restart_settle (own row) | 50 us | 7.78 / 7.23 us | 6.44 / 6.34 us | 8.39 / 6.51 us | 41.6 us | met |
 | stress (own row, fast only) | 1.6 V | | | 1.563 / 1.563 V | 0.037 V | met |
 | model_agreement | 10 mV | no model | | | | pending |
 
@@ -104,13 +107,12 @@ mismatch samples at 100 uA settled; sample 3 in the high range, refused at
 16 periods in the sign-off run of 82675be, settled at the 20 periods that the
 high range now takes (design notes, loop settling, droop and mismatch).
 The stress row comes from a run that starts at full supply with en low (see
-simulation cost); the step bench now runs at a 0.4 ns bound and restart at
-0.5 ns. The step figures equal those of the 0.3 ns runs of the sign-off run
-of 1d43cd1 as this table rounds them, and the restart figures are within
-0.05 us and 0.01 pC of them. The planted fault
+simulation cost). The 1 uA figures come from `make light` on the circuit of
+commit 82675be, before the OTA's 10/2 um load mirror and the squarer
+capacitors, and were not run again (see light loads). The planted fault
 (`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) was caught in the same run: function_typ gave 37.3 and 41.8 mV on
-the patched copy against 25 mV.
+half width) was caught in the same run: function_typ gave 36.5 and 39.7 mV
+on the patched copy against 25 mV.
 
 ## Device count
 
@@ -128,53 +130,48 @@ the patched copy against 25 mV.
 Every converter run uses 1 fF and 1 Tohm on every net, gear integration and
 reltol 1e-4 (`signoff/labile_tile.toml`). The step bound is 0.5 ns for the
 benches that start settled and see no load edge (`convert`, `efficiency`,
-`reg`, `ripple`, `stability`) and for `restart`, 0.4 ns for `step`, 0.3 ns
-for `startup` and `stress`, and 1 ns for `quiescent`, whose ring is stalled
-(`benches/fixture.sp` and the decks; the design notes give the runs that
-chose each). Between clock edges the bound alone sets the points, so the
-runs at 10 uA, where edges are far apart, cost the most. About 90 % of the
-time is the load of the PSP103 devices.
+`reg`, `ripple`, `stability`) and for `restart`, 0.3 ns for `step`,
+`startup`, `stress` and `enable`, and 1 ns for `quiescent`, whose ring is
+stalled (`benches/fixture.sp` and the decks; the design notes give the runs
+that chose each). Between clock edges the bound alone sets the points, so
+the runs at 10 uA, where edges are far apart, cost the most. About 90 % of
+the time is the load of the PSP103 devices.
 
-The table comes from the `.ci/run` of commit d1127dc in a clean clone with an
+The table comes from the `.ci/run` of commit 72304cf in a clean clone with an
 empty HOME, on 8 cores with nothing else running. Points and CPU seconds are
-ngspice's own figures, for one run at typical in the low range (the stress
-run is at fast) and summed over the bench's runs. The stopped start-up run
-(fast, low range, on the NaN at 15.78 us at the 0.3 ns bound, 117,762 points)
-is counted as ngspice reports it (1,081 s), about twice its 541 s of wall
-time from the times of its run files.
+ngspice's own figures, summed over the bench's runs. No run stopped.
 
-| Bench | Bound | Converter time, one run | Points, one run | CPU s, one run | Runs | Points, all runs | CPU s, all runs |
-|---|---|---|---|---|---|---|---|
-| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 0.4 ns | 53.5 us | 166,818 | 662 | 6 | 1,009,605 | 4,495 |
-| reg (10 and 100 uA, 1 uA stopped after 0.5 us, 24 mismatch runs) | 0.5 ns | 44 us (10 uA, 12 periods) | 97,690 | 337 | 42 | 877,661 | 3,901 |
-| startup (from the supply ramp) | 0.3 ns | 22 us | 105,995 | 489 | 6 | 717,780 | 3,839 |
-| restart (2 us with en low, then 10 us) | 0.5 ns | 12 us | 58,138 | 306 | 6 | 426,486 | 2,335 |
-| stress (en low 1 us at full supply, then 18 us at 100 uA) | 0.3 ns | 19 us | 137,268 | 731 | 2 | 293,857 | 1,554 |
-| stability (100 uA; 1 uA stopped after 0.5 us) | 0.5 ns | 10.3 us (28 periods) | 44,210 | 207 | 12 | 240,286 | 1,138 |
-| convert (50 uA) | 0.5 ns | 11.8 us (16 periods; 20 in the high range) | 35,655 | 168 | 6 | 191,865 | 929 |
-| ripple (100 uA) | 0.5 ns | 5.9 us (16 periods; 20 in the high range) | 24,435 | 138 | 6 | 141,218 | 754 |
-| efficiency (50 uA) | 0.5 ns | 11.8 us | 35,655 | 168 | 3 | 102,940 | 487 |
-| quiescent (no load) | 1 ns | 8 us | 8,217 | 23 | 2 | 16,470 | 48 |
-| bias_start (bias block alone) | | 40 us | 2,148 | 1.5 | 3 | 6,418 | 4 |
-| all runs of the spec group | | | | | 94 | 4,024,586 | 19,484 |
+| Bench | Bound | Converter time, one run | Runs | Points, all runs | CPU s, all runs |
+|---|---|---|---|---|---|
+| step (8 periods at 10 uA, 12 us at 100 uA, 12 us at 10 uA) | 0.3 ns | 53.5 us (typical, low range) | 6 | 1,204,580 | 4,358 |
+| reg (10 and 100 uA, 1 uA stopped after 0.5 us, 24 mismatch runs) | 0.5 ns | 44 us (10 uA, typical, low range, 12 periods) | 42 | 858,808 | 3,051 |
+| startup (from the supply ramp) | 0.3 ns | 22 us | 6 | 731,592 | 2,961 |
+| restart (2 us with en low, then 10 us) | 0.5 ns | 12 us | 6 | 414,363 | 1,878 |
+| stress (en low 1 us at full supply, then 18 us at 100 uA) | 0.3 ns | 19 us | 2 | 290,222 | 1,361 |
+| enable (en over an empty output, through the soft start, at 50 and 100 uA) | 0.3 ns | 16 us | 2 | 270,251 | 1,252 |
+| stability (100 uA; 1 uA stopped after 0.5 us) | 0.5 ns | 10.3 us (typical, low range, 28 periods) | 12 | 230,530 | 1,026 |
+| convert (50 uA) | 0.5 ns | 11.8 us (typical, low range, 16 periods; 20 in the high range) | 6 | 188,618 | 787 |
+| ripple (100 uA) | 0.5 ns | 5.9 us (typical, low range, 16 periods; 20 in the high range) | 6 | 135,967 | 656 |
+| efficiency (50 uA) | 0.5 ns | 11.8 us | 3 | 101,932 | 463 |
+| quiescent (no load) | 1 ns | 8 us | 2 | 16,470 | 48 |
+| bias_start (bias block alone) | | 40 us | 3 | 6,418 | 4 |
+| all runs of the spec group | | | 96 | 4,449,751 | 17,846 |
 
-The spec group took 2,642 s, the planted fault 214 s (two `convert` runs,
-85,518 points), and the whole `.ci/run` 2,857 s (48 minutes), with exit 0
-and SIGNOFF OPEN. The points of the spec group fell by about 10 % against
-the 4.5 million of the CI run of c082233 (step, restart, stress and
-quiescent; the other benches are unchanged and ran the same points). Most of
-the shorter wall time is the machine: a point cost 4.8 ms of CPU here, against
-about 10.4 ms in the CI run of 1d43cd1 (46,800 CPU s). At that cost the same
-runs would take about 102 minutes.
+The spec group took 2,390 s, the planted fault 195 s (two `convert` runs),
+and the whole `.ci/run` 2,586 s (43 minutes). A point cost 4.0 ms of CPU,
+against about 10.4 ms in the CI run of 1d43cd1 (46,800 CPU s); at that cost
+the same runs would take about 112 minutes. The new `enable` bench costs
+about 270,000 points, and the `step` bench's return to 0.3 ns about 200,000
+more than at 0.4 ns.
 
 No bench can be made much cheaper without a change to the circuit or a loss
 of coverage:
 
 - every bound above the present ones stopped at least one run on the OSDI
-  NaN (step at 0.5 ns, start-up at 0.4 and 0.5 ns, stress at 0.4 and 0.5 ns,
-  restart at 0.7 ns), and every stop that was followed ended in the VCO's
-  squarer in its regenerative flip (design notes, wire estimate and step
-  bound);
+  NaN (step at 0.4 and 0.5 ns, start-up at 0.4 and 0.5 ns, stress at 0.4
+  and 0.5 ns, restart at 0.7 ns), and every stop that was followed ended in
+  the VCO's squarer in its regenerative flip (design notes, wire estimate
+  and step bound; squarer capacitors);
 - a heavier wire estimate stopped too, and with 3 fF on every net the S3A
   latch stayed off in the low range (design review, case 29);
 - the settled start is within 0.3 to 5 mV of the settled vctrl, so what the
@@ -187,11 +184,10 @@ of coverage:
   after en for up to 8.4 us.
 
 Room under the 120-minute landing limit, at the utilisation of this run
-(92 % of 8 cores): about 6.6 million more points at this run's 4.8 ms a
-point, and about 0.75 million on a machine at the cost of the 1d43cd1 run,
-where the wake bench (about 0.6 million points) would leave almost nothing
-for the drawn core's extraction and converter runs or for the model bench.
-Under 60 minutes on this machine the room is about 1.1 million points.
+(93 % of 8 cores): about 8.6 million more points at this run's 4.0 ms a
+point, and about 1.9 million under 60 minutes; on a machine at the cost of
+the 1d43cd1 run the same CI would take about 112 minutes and leave almost
+no room.
 
 The time-outs are at least about twice the longest run of each bench in the
 CI run of 1d43cd1 (step 75, startup and stress 60, restart 45, quiescent
@@ -265,9 +261,10 @@ comparator's boost did not act and the loop did not limit-cycle.
 ## Crossed corners
 
 `make crossed` runs `convert` in both ranges and `bias_start` at four
-corners that cross the locked ones. It was run once on the circuit of this
-revision (the 10/2 um load mirror), outside CI, with the same commands at
-`-j 6`.
+corners that cross the locked ones. It was run once outside CI, with the
+same commands at `-j 6`, on the circuit of commit c57d897: the 10/2 um load
+mirror without the squarer capacitors, which came after it and were not
+run at these corners.
 
 | Corner | Process, supply, temperature, res, cap | convert, low / high range | bias_start |
 |---|---|---|---|
