@@ -111,8 +111,8 @@ simulation cost). The 1 uA figures come from `make light` on the circuit of
 commit 82675be, before the OTA's 10/2 um load mirror and the squarer
 capacitors, and were not run again (see light loads). The planted fault
 (`tests/faults/narrow_input.patch`, the OTA's vout-side input device drawn at
-half width) was caught in the same run: function_typ gave 36.5 and 39.7 mV
-on the patched copy against 25 mV.
+half width) was caught in both runs; in that of 33963da function_typ gave
+36.5 and 39.7 mV on the patched copy against 25 mV.
 
 ## Device count
 
