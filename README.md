@@ -61,12 +61,7 @@ The figures below come from `signoff run signoff/labile_tile.toml`, run by
 `.ci/run` with an empty HOME in a clean clone of commit 72304cf with a copy
 of `shared/` beside it and nothing else running, on the schematic with
 estimated wire loads (1 fF on every net plus the wire loads in
-`spice/labile_tile.sp`). Every converter bench draws its load current from
-VOUT by a current sink with 20 pF beside it (`c_load` in
-`benches/fixture.sp`), so every figure below is taken with 20 pF on VOUT
-besides the macro's own 400 pF, and the ripple figures hold for a load of
-that capacitance. Less capacitance on VOUT gives more ripple; no bench here
-runs with less or with more. That run ended SIGNOFF FAIL on one item alone,
+`spice/labile_tile.sp`). That run ended SIGNOFF FAIL on one item alone,
 step_down_recovery, whose pending row had been removed and is now back; the
 `.ci/run` of commit 33963da, the same circuit and benches with that row
 back, ran the same 4,449,751 points to the same figures and ended SIGNOFF
@@ -74,6 +69,12 @@ OPEN with exit 0 in 2,485 s: every failed item is in `signoff/pending`. No
 layout is extracted and the model is not built. Each cell gives the low
 range, then the high range, where the row has both. The margin is the worst
 figure's distance to the limit.
+
+Every converter bench draws its load current from VOUT by a current sink
+with 20 pF beside it (`c_load` in `benches/fixture.sp`), so every figure
+below is taken with 20 pF on VOUT besides the macro's own 400 pF, and the
+ripple figures hold for a load of that capacitance. Less capacitance on VOUT
+gives more ripple; no bench here runs with less or with more.
 
 | Row | Limit | typ | slow | fast | Worst margin | State |
 |---|---|---|---|---|---|---|
